@@ -6,7 +6,7 @@ BENCH  ?= channel
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: demo check test signoff sim table pending clean
+.PHONY: demo check test signoff sim table pending crossings supplytone clean
 
 ## demo: the whole channel at typical (channel bench), printing its figures
 demo:
@@ -30,6 +30,16 @@ sim:
 ## table: README's results table from the last sign-off run (build/signoff/peacap/spec/table.md)
 table:
 	$(PYTHON) -m peacap.table build/signoff/peacap/spec/table.md README.md
+
+## crossings: each block's shortest bench at the crossings, and the whole channel at the first two (about 30 min)
+CROSSINGS ?= slow_hot,fast_hot_low,fast_cold_high,slow_passives_fast,fast_passives_slow
+crossings:
+	signoff sim benches/sweeps.toml phases startup loop --corner $(CROSSINGS) --out build/crossings/blocks
+	signoff sim benches/sweeps.toml channel --corner slow_hot,fast_hot_low --out build/crossings/channel
+
+## supplytone: the 100 Hz tone that 1 mV of supply ripple at 500.1 kHz leaves, at typical (about 10 min)
+supplytone:
+	signoff sim benches/sweeps.toml supplytone --corner tt --out build/supplytone
 
 pending:
 	@cat signoff/pending

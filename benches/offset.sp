@@ -1,46 +1,40 @@
-Peacap offset bench: untrimmed input-referred offset at dC = 0 (offset, with the mismatch samples)
-* Whole channel as the channel bench, sensor 5 pF per side (dC = 0), 30 cycles from the CM loop's balance
-* in P1 and the S/H at VR. Vout = OUTP - OUTN at the pins, averaged over the last period, referred to the
-* input with the charge-conservation gain at this corner, 4*Vexc/Cf per fF (Cf measured as in the channel
-* bench); the followers' gain (0.998) is left out, which reads the offset 0.2 % low.
+Peacap offset bench: untrimmed input-referred offset at dC = 0
+* Whole channel, sensor 5 pF per side, 30 cycles from power-up, with the mismatch sample signoff draws.
+* Vout = OUTP - OUTN at the pins, averaged over the last period, referred to the input with the
+* charge-conservation gain at this corner, 4*Vexc/Cf (Cf measured as in the channel bench); the
+* followers' gain (0.998) is left out, which reads the offset 0.2 % low.
 *   offset_ff  = -Vout/(4*Vexc/Cf), in fF (the minus: +dC pulls the output down)
 *   e_mv       output CM error (AOP+AON)/2 - VR at the last fall of P2A, mV (R4)
 *   settle_uv  change of the S/H output over the last two cycles
-.param rvcm=10k tstp_on=0 tstn_on=0 shpre=0
+.param rvcm=10k tstp_on=0 tstn_on=0
 .include harness.inc
 C1 exp sns 5p
 C2 exn sns 5p
-* Cf at the corner: 12 unit capacitors as in the core, charged by a 1 V/us ramp through 1 ohm
-Vcf cfr0 0 PWL(0 0 1u 1)
-Rcf cfr0 cfr 1
-XU1 cfr 0 cap_cmim w=8.944u l=8.944u
-XU2 cfr 0 cap_cmim w=8.944u l=8.944u
-XU3 cfr 0 cap_cmim w=8.944u l=8.944u
-XU4 cfr 0 cap_cmim w=8.944u l=8.944u
-XU5 cfr 0 cap_cmim w=8.944u l=8.944u
-XU6 cfr 0 cap_cmim w=8.944u l=8.944u
-XU7 cfr 0 cap_cmim w=8.944u l=8.944u
-XU8 cfr 0 cap_cmim w=8.944u l=8.944u
-XU9 cfr 0 cap_cmim w=8.944u l=8.944u
-XU10 cfr 0 cap_cmim w=8.944u l=8.944u
-XU11 cfr 0 cap_cmim w=8.944u l=8.944u
-XU12 cfr 0 cap_cmim w=8.944u l=8.944u
+
+* Measure Cf at the corner
+.include cfprobe.inc
+
 .control
 set noaskquit
-optran 0 0 0 2n 10u 0
 save vdd outp outn exp exn xdut.shp xdut.shn xdut.aop xdut.aon xdut.vr xdut.p2a i(vcf)
-tran 5n 60.5u
-let half = v(vdd)[0]/2
+tran 5n 64.5u uic
+if time[length(time)-1] < 64.49u
+  echo "offset bench: transient stopped early"
+  quit 1
+end
+
+* Reduce to the figures
+let half = v(vdd)[length(time)-1]/2
 let outdv = v(outp) - v(outn)
 let shdv = v(xdut.shp) - v(xdut.shn)
 meas tran icf avg i(vcf) from=0.2u to=0.9u
-meas tran out0 avg outdv from=58.4u to=60.4u
-meas tran sh0 find shdv at=60.4u
-meas tran sh0b find shdv at=56.4u
-meas tran exp2 find v(exp) at=59.9u
-meas tran exp1 find v(exp) at=58.9u
-meas tran exn2 find v(exn) at=59.9u
-meas tran exn1 find v(exn) at=58.9u
+meas tran out0 avg outdv from=62.4u to=64.4u
+meas tran sh0 find shdv at=64.4u
+meas tran sh0b find shdv at=60.4u
+meas tran exp2 find v(exp) at=63.9u
+meas tran exp1 find v(exp) at=62.9u
+meas tran exn2 find v(exn) at=63.9u
+meas tran exn1 find v(exn) at=62.9u
 meas tran aop_s find v(xdut.aop) when v(xdut.p2a)=$&half fall=last
 meas tran aon_s find v(xdut.aon) when v(xdut.p2a)=$&half fall=last
 meas tran vr_s find v(xdut.vr) when v(xdut.p2a)=$&half fall=last

@@ -1,47 +1,42 @@
-Peacap self-test bench: sensor open, TSTP then TSTN (selftest_gain)
-* Whole channel with the sensor's pins open: SNS carries only its 2 pF pad load, EXP/EXN drive nothing but
-* their pins. CLK through 50 ohm with 5 ns edges starting in P1, VCM through 10 kohm, 2 pF per output
-* pin. Run 1: TSTP high (Ct+ follows EXP), TSTN low; run 2: TSTN high, TSTP low; 30 cycles each from the
-* S/H preset to the expected value with the typical Cf and the CM loop at its P1 balance (R8).
-* At the S/H output (SHP - SHN, held), per volt of excitation:
+Peacap self-test bench: sensor open, TSTP then TSTN
+* Whole channel with the sensor's pins open: SNS carries only its 2 pF pad. Run 1: TSTP high (Ct+ follows
+* EXP), TSTN low; run 2: TSTN high, TSTP low; 30 cycles each from power-up. At the S/H output (SHP - SHN,
+* held), per volt of excitation:
 *   gain = -(Vsh(TSTP) - Vsh(TSTN))/2/vexc, against the drawn ratio 2*Ct/Cf = 2/12
 *   (the minus: Ct+ acts as a positive imbalance, which pulls AOP down)
 *   gain_err_pct = 100*(gain/(2/12) - 1);  offset_sh_mv = (Vsh(TSTP) + Vsh(TSTN))/2
-.param cfnom=1.457p
-.param rvcm=10k tstp_on=1 tstn_on=0 shpre={-2*vdd*60f/cfnom}
+.param rvcm=10k tstp_on=1 tstn_on=0
 .include harness.inc
 .control
 set noaskquit
-optran 0 0 0 2n 10u 0
 save vdd exp exn xdut.shp xdut.shn
-let vh = @vtp[dc]
-let shp0 = @vshp0[dc]
-let shn0 = @vshn0[dc]
-set vh = "$&vh"
-set shp0 = "$&shp0"
-set shn0 = "$&shn0"
-* run 1: TSTP high; run 2: TSTN high (results kept as strings: each tran makes a new plot)
+
+* Run TSTP high, then TSTN high (results kept as strings: each tran makes a new plot)
 foreach run 1 2
   if $run = 2
-    alter vtp dc = 0
-    alter vtn dc = $vh
-    alter vshp0 dc = $shn0
-    alter vshn0 dc = $shp0
+    alter etp gain = 0
+    alter etn gain = 1
   end
-  tran 5n 60.5u
+  tran 5n 64.5u uic
+  if time[length(time)-1] < 64.49u
+    echo "selftest bench: run $run stopped early"
+    quit 1
+  end
   let shdv = v(xdut.shp) - v(xdut.shn)
-  meas tran shd find shdv at=60.4u
-  meas tran shd2 find shdv at=56.4u
-  meas tran exp2 find v(exp) at=59.9u
-  meas tran exp1 find v(exp) at=58.9u
-  meas tran exn2 find v(exn) at=59.9u
-  meas tran exn1 find v(exn) at=58.9u
+  meas tran shd find shdv at=64.4u
+  meas tran shd2 find shdv at=60.4u
+  meas tran exp2 find v(exp) at=63.9u
+  meas tran exp1 find v(exp) at=62.9u
+  meas tran exn2 find v(exn) at=63.9u
+  meas tran exn1 find v(exn) at=62.9u
   let vexc_r = (exp2 - exp1 + exn1 - exn2)/2
   let settle_r = 1e6*abs(shd - shd2)
   set sh_{$run} = "$&shd"
   set vexc_{$run} = "$&vexc_r"
   set settle_{$run} = "$&settle_r"
 end
+
+* Reduce to the figures
 let vexc = (($vexc_1) + ($vexc_2))/2
 let gain = -(($sh_1) - ($sh_2))/2/vexc
 let gain_err_pct = 100*(gain/(2/12) - 1)
