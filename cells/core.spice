@@ -4,16 +4,12 @@
 * the node CFX, which S2 holds at VR in P1 and S3 joins to AOP in P2; S1 shorts AOP to SNS in P1 (auto-zero:
 * SNS = VR + Vos in both phases, so the op-amp's offset and flicker noise stay out of AOP).
 * AOP(P2) = VR - Q/Cf with Q = Vexc*(C1 - C2) + charge of the test capacitors.
-* Ports (architecture order): VDD VSS SNS VR TDP TDN P1E P1EB P1A P1AB P1 P1B P2 P2B IOPA AOP AON
-*
-* core_loop is the same circuit with its two loop breaks brought out, for the loop bench's Tian probes:
-*   INMG: the op-amp's inverting input gate (joined to SNS in core)
-*   VCTLN/VCTLG: the CMFB's control node and the op-amp's CM-control gates (joined in core)
-.subckt core VDD VSS SNS VR TDP TDN P1E P1EB P1A P1AB P1 P1B P2 P2B IOPA AOP AON
-Xl VDD VSS SNS VR TDP TDN P1E P1EB P1A P1AB P1 P1B P2 P2B IOPA AOP AON SNS VCTL VCTL core_loop
-.ends core
-
-.subckt core_loop VDD VSS SNS VR TDP TDN P1E P1EB P1A P1AB P1 P1B P2 P2B IOPA AOP AON INMG VCTLN VCTLG
+* Ports (architecture order): VDD VSS SNS VR TDP TDN P1E P1EB P1A P1AB P1 P1B P2 P2B IOPA AOP AON,
+* then the two loop breaks as pins (R15), which the channel's top level joins and the loop bench probes,
+* so that the same (schematic or extracted) netlist serves the channel and the probes:
+*   INMG   the op-amp's inverting input gate (joined to SNS at the top level)
+*   VCTLN  the CMFB's control node, VCTLG the op-amp's CM-control gates (joined to each other at the top level)
+.subckt core VDD VSS SNS VR TDP TDN P1E P1EB P1A P1AB P1 P1B P2 P2B IOPA AOP AON INMG VCTLN VCTLG
 XA VDD VSS INP INMG AOP AON VCTLG IOPA opamp
 XCM VDD VSS VR AOP AON P1 P1B P2 P2B IOPA VCTLN cmfb
 * --- feedback capacitor Cf = 12 units of 120 fF (80 um^2 each), top plates on SNS (less parasitic on the
@@ -67,4 +63,4 @@ XCW2 CFX VSS cparasitic c=30f
 XCW3 AOP VSS cparasitic c=40f          ; outputs run to the S/H
 XCW4 AON VSS cparasitic c=40f
 XCW5 INP VSS cparasitic c=10f
-.ends core_loop
+.ends core
