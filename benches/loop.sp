@@ -288,6 +288,12 @@ let cf_pf = abs(i(vcfl))/(2*pi*1e6)*1e12
 alter vcfl acmag = 0
 let fs_v = 2*$vh*100e-15/(cf_pf*1e-12)
 print cf_pf fs_v
+* a figure that could not be made fails the run (ngspice exits 1): Cf between 0.5 and 3 pF
+let okx = (cf_pf gt 0.5) & (cf_pf lt 3)
+if okx = 0
+  echo "Error: measure failed: cf_pf"
+  quit 1
+end
 set fs_s = "$&fs_v"
 * ends: 0 = AOP at VR (mid swing), 1 = AOP at VR - FS (lo), 2 = AOP at VR + FS (hi)
 foreach en 0 1 2
@@ -369,6 +375,57 @@ foreach en 0 1 2
   let imx = abs(i(vr_mp4))
   let sat_mp4_{$e}_mv = 1e3*((v(vdd)-v(xc.xa.dn)) - (ipx + imx)/(abs(ipx - imx)/2e-3) - ut)
   print sat_mn1_{$e}_mv sat_mn2_{$e}_mv sat_mn3_{$e}_mv sat_mn4_{$e}_mv sat_mn5_{$e}_mv sat_mn6_{$e}_mv sat_mp5_{$e}_mv sat_mp6_{$e}_mv sat_mp3_{$e}_mv sat_mp4_{$e}_mv
+* -- each margin must be a number within +-5 V (a replica with no gms, or an operating point lost, fails)
+  let okx = abs(sat_mn1_{$e}_mv) lt 5000
+  if okx = 0
+    echo "Error: measure failed: sat_mn1_{$e}_mv"
+    quit 1
+  end
+  let okx = abs(sat_mn2_{$e}_mv) lt 5000
+  if okx = 0
+    echo "Error: measure failed: sat_mn2_{$e}_mv"
+    quit 1
+  end
+  let okx = abs(sat_mn3_{$e}_mv) lt 5000
+  if okx = 0
+    echo "Error: measure failed: sat_mn3_{$e}_mv"
+    quit 1
+  end
+  let okx = abs(sat_mn4_{$e}_mv) lt 5000
+  if okx = 0
+    echo "Error: measure failed: sat_mn4_{$e}_mv"
+    quit 1
+  end
+  let okx = abs(sat_mn5_{$e}_mv) lt 5000
+  if okx = 0
+    echo "Error: measure failed: sat_mn5_{$e}_mv"
+    quit 1
+  end
+  let okx = abs(sat_mn6_{$e}_mv) lt 5000
+  if okx = 0
+    echo "Error: measure failed: sat_mn6_{$e}_mv"
+    quit 1
+  end
+  let okx = abs(sat_mp5_{$e}_mv) lt 5000
+  if okx = 0
+    echo "Error: measure failed: sat_mp5_{$e}_mv"
+    quit 1
+  end
+  let okx = abs(sat_mp6_{$e}_mv) lt 5000
+  if okx = 0
+    echo "Error: measure failed: sat_mp6_{$e}_mv"
+    quit 1
+  end
+  let okx = abs(sat_mp3_{$e}_mv) lt 5000
+  if okx = 0
+    echo "Error: measure failed: sat_mp3_{$e}_mv"
+    quit 1
+  end
+  let okx = abs(sat_mp4_{$e}_mv) lt 5000
+  if okx = 0
+    echo "Error: measure failed: sat_mp4_{$e}_mv"
+    quit 1
+  end
 * -- DM loop gain at 1 kHz (Tian, as above)
   alter vpdm acmag = 1
   ac lin 1 1k 1k
@@ -382,6 +439,11 @@ foreach en 0 1 2
   let t = ({$pv}.tv*ti - 1)/({$pv}.tv + ti + 2)
   let t1k_{$e}_db = db(t)
   print t1k_{$e}_db
+  let okx = (t1k_{$e}_db gt -40) & (t1k_{$e}_db lt 200)
+  if okx = 0
+    echo "Error: measure failed: t1k_{$e}_db"
+    quit 1
+  end
 end
 alter vfs dc = 0
 * ---- R7: the bench-only DC paths 10x lower (1 Gohm, still far below crossover); DM and CM margins in P2,
