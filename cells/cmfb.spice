@@ -1,17 +1,12 @@
-* Peacap switched-capacitor common-mode feedback with integral action (part of the core's schematic list).
-* Two loops:
-*  1. Fast loop (switched-capacitor CMFB after Castello): CCP/CCN sense the output CM onto VCTL, which drives
-*     the op-amp's CM sinks; CSP/CSN are refreshed in P2 between VR and VB and joined across the outputs and
-*     VCTL in P1. At rest: Vcm(out) - VR = VCTL - VB. P2, where the output is sampled, sees only CCP/CCN.
-*  2. Integral action (a DC servo): CXP/CXN sample each output against VR at the end of P2 (bottom plate
-*     released by P2, top plate by P1B) and dump that charge in P1 into the integrator OTA (MA-MD) whose
-*     capacitor CI sets VB. VB moves by Cx/Ci*(Vcm - VR) per side per cycle (2 x 166 fF / 2 pF = 0.167 of the
-*     error per cycle) until the output CM at the end of P2 equals VR. What remains is the integrator OTA's
-*     own offset (large-area input pair and load) and switch charge; the OTA is not auto-zeroed (see the
-*     pending list) - this replaces the plan's refresh-to-control-node scheme, which has no integral action.
-* Ports: VDD VSS VR AOP AON P1 P1B P2 P2B IOPA VCTL
+* Switched-capacitor common-mode feedback with integral action
+
 .subckt cmfb VDD VSS VR AOP AON P1 P1B P2 P2B IOPA VCTL
-* --- fast SC-CMFB
+* A Castello SC-CMFB (CC, CS) drives VCTL; at rest Vcm(out) - VR = VCTL - VB. A DC servo (CX, CI and the
+* OTA MA-MD) samples each output against VR at the end of P2 and moves VB by Cx/Ci*(Vcm - VR) a side each
+* cycle (2 x 166 fF / 2 pF = 0.167), so the output CM at the end of P2 settles at VR. What remains is the
+* OTA's own offset and switch charge; the OTA is not auto-zeroed.
+
+* Castello SC-CMFB
 XCCP VCTL AOP cap_cmim w=11.55u l=11.55u          ; 200 fF: with ~0.2 pF of sink gates on VCTL, 2/3 of the output CM reaches VCTL
 XCCN VCTL AON cap_cmim w=11.55u l=11.55u          ; twin on AON (top plate on VCTL, the quiet node)
 XCSP CSPB CSPT cap_cmim w=23.1u l=23.1u           ; 800 fF refresh: with Cc and ~0.2 pF of gates on VCTL, ~0.7 of the Castello
@@ -25,7 +20,8 @@ XS3P CSPB P1 VCTL VSS sg13_hv_nmos w=0.5u l=0.45u ; joins Cs to VCTL in P1 (smal
 XS3N CSNB P1 VCTL VSS sg13_hv_nmos w=0.5u l=0.45u
 XS4P CSPB P2 VB VSS sg13_hv_nmos w=0.5u l=0.45u   ; refresh to VB in P2
 XS4N CSNB P2 VB VSS sg13_hv_nmos w=0.5u l=0.45u
-* --- integrator sampling network
+
+* Servo: sampling network
 XCXP XPB XPT cap_cmim w=10.54u l=10.54u           ; 166 fF: large against the sampling switches' charge (a CM offset);
 *                                                   servo gain 2Cx/Ci = 0.167 per cycle with CI = 2 pF: with the Castello
 *                                                   refresh of ~0.7 the two discrete poles sit near z = 0.65
@@ -42,7 +38,8 @@ XB1N XNB P2 VR VSS sg13_hv_nmos w=0.3u l=0.45u    ;   electrons on the sampled p
 XB1NP XNB P2B VR VDD sg13_hv_pmos w=0.6u l=0.4u   ;   CM offset); a half-size NMOS dummy over-compensated 2x here
 XB2P XPB P1 X VSS sg13_hv_nmos w=0.3u l=0.45u     ; bottom plate to the integrator input in P1 (minimum: its charge is integrated)
 XB2N XNB P1 X VSS sg13_hv_nmos w=0.3u l=0.45u
-* --- integrator: X falls when the output CM was above VR, so VB rises and the CM comes down
+
+* Servo: integrator (X falls when the output CM was above VR, so VB rises and the CM comes down)
 XCI X VB cap_cmim w=36.5u l=36.5u                 ; 2 pF integrating capacitor
 XCVB VB VSS cap_cmim w=51.6u l=51.6u              ; 4 pF on VB: makes VB the OTA's dominant pole, well below its mirror pole
 XMT ST IOPA VDD VDD sg13_hv_pmos w=2u l=2u ng=1 m=1  ; tail: 0.4 x the 10 uA unit, 4 uA
@@ -50,7 +47,8 @@ XMA VBD VR ST ST sg13_hv_pmos w=40u l=5u ng=4 m=1    ; input on VR: 200 um^2 for
 XMB VB X ST ST sg13_hv_pmos w=40u l=5u ng=4 m=1      ; input on X (inverting for VB), own instance
 XMC VBD VBD VSS VSS sg13_hv_nmos w=8u l=16u ng=1 m=1 ; mirror diode: long and large so its mismatch is small against the PMOS gm
 XMD VB VBD VSS VSS sg13_hv_nmos w=8u l=16u ng=1 m=1  ; mirror output
-* --- estimated wire loads
+
+* Wire loads
 XCW1 VCTL VSS cparasitic c=10f
 XCW2 X VSS cparasitic c=10f
 .ends cmfb

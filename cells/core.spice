@@ -1,19 +1,15 @@
-* Peacap core: the auto-zeroed charge amplifier (core's schematic list: core.spice, opamp.spice, cmfb.spice).
-* Single feedback network after "Low offset, differential output, switched capacitor based capacitive
-* sensor interfacing circuit", Sections III-IV: SNS is the op-amp's inverting input, Cf runs from SNS to
-* the node CFX, which S2 holds at VR in P1 and S3 joins to AOP in P2; S1 shorts AOP to SNS in P1 (auto-zero:
-* SNS = VR + Vos in both phases, so the op-amp's offset and flicker noise stay out of AOP).
-* AOP(P2) = VR - Q/Cf with Q = Vexc*(C1 - C2) + charge of the test capacitors.
-* Ports (architecture order): VDD VSS SNS VR TDP TDN P1E P1EB P1A P1AB P1 P1B P2 P2B IOPA AOP AON,
-* then the two loop breaks as pins (R15), which the channel's top level joins and the loop bench probes,
-* so that the same (schematic or extracted) netlist serves the channel and the probes:
-*   INMG   the op-amp's inverting input gate (joined to SNS at the top level)
-*   VCTLN  the CMFB's control node, VCTLG the op-amp's CM-control gates (joined to each other at the top level)
+* Auto-zeroed charge amplifier
+
 .subckt core VDD VSS SNS VR TDP TDN P1E P1EB P1A P1AB P1 P1B P2 P2B IOPA AOP AON INMG VCTLN VCTLG
+* After "Low offset, differential output, switched capacitor based capacitive sensor interfacing circuit",
+* Sections III-IV. In P1, S1 shorts AOP to SNS and S2 holds Cf's far plate (CFX) at VR; in P2, S3 joins CFX to
+* AOP, so AOP = VR - Q/Cf while SNS sits at VR + Vos in both phases and the op-amp's offset and flicker noise
+* stay out of AOP. INMG (the op-amp's inverting gate) and VCTLN/VCTLG (the CMFB's control node and the
+* op-amp's CM-control gates) are the loop breaks: the channel joins them, the loop bench probes them.
 XA VDD VSS INP INMG AOP AON VCTLG IOPA opamp
 XCM VDD VSS VR AOP AON P1 P1B P2 P2B IOPA VCTLN cmfb
-* --- feedback capacitor Cf = 12 units of 120 fF (80 um^2 each), top plates on SNS (less parasitic on the
-*     summing node), bottom plates on CFX, which is always driven (VR or AOP)
+
+* Feedback capacitor: 12 units, top plates on SNS, bottom plates on CFX, which is always driven
 XCF1 SNS CFX cap_cmim w=8.944u l=8.944u    ; unit 120 fF; 12 units set full scale: 4*Vexc*100f/1.44p = 0.92 V at tt
 XCF2 SNS CFX cap_cmim w=8.944u l=8.944u
 XCF3 SNS CFX cap_cmim w=8.944u l=8.944u
@@ -26,23 +22,27 @@ XCF9 SNS CFX cap_cmim w=8.944u l=8.944u
 XCF10 SNS CFX cap_cmim w=8.944u l=8.944u
 XCF11 SNS CFX cap_cmim w=8.944u l=8.944u
 XCF12 SNS CFX cap_cmim w=8.944u l=8.944u
-* --- test capacitors: one unit each, top plate on SNS; Q = +-Vexc*120 fF (the same as 60 fF of imbalance)
+
+* Test capacitors: Q = +-Vexc*120 fF, the same as 60 fF of imbalance
 XCTP SNS TDP cap_cmim w=8.944u l=8.944u    ; Ct+ driven by TDP (follows EXP when TSTP is high)
 XCTN SNS TDN cap_cmim w=8.944u l=8.944u    ; Ct- driven by TDN (follows EXN when TSTN is high)
-* --- auto-zero switches
+
+* Auto-zero switches
 XS1 AOP P1A SNS VSS sg13_hv_nmos w=1.2u l=0.45u     ; S1: seals SNS when P1A falls; small for its trapped charge (R3), 1.2u for ~2 kohm:
 *                                                     at 0.6u its R into AOP's ~1.3 pF left the sensor-open P1 loop 52.7 deg (tt)
 XS1D SNS P1AB SNS VSS sg13_hv_nmos w=0.6u l=0.45u   ; S1 dummy, half size, on P1AB: takes back the half of S1's channel charge that lands on SNS
 XS2 CFX P1 VR VSS sg13_hv_nmos w=2u l=0.45u         ; S2: holds Cf's far plate at VR in P1 (CFX near VR: NMOS); 2u for a few ns with 1.44 pF
 XS3N CFX P2 AOP VSS sg13_hv_nmos w=2u l=0.45u       ; S3: joins Cf to AOP in P2; AOP swings +-0.56 V, so a transmission gate
 XS3P CFX P2B AOP VDD sg13_hv_pmos w=4u l=0.45u
-* --- in+ sampler: INP holds VR from the fall of P1E, which leads P1A so that the P1 loop carries INP's
-*     sampled step and kT/C onto SNS before S1 seals it
+
+* In+ sampler: INP holds VR from P1E's fall, which leads P1A's, so the P1 loop carries INP's sampled step
+* and kT/C onto SNS before S1 seals it
 XSE INP P1E VR VSS sg13_hv_nmos w=0.6u l=0.45u      ; small: its charge lands on a 1 pF hold and is followed by the P1 loop
 XSED INP P1EB INP VSS sg13_hv_nmos w=0.3u l=0.45u   ; half-size dummy
 XCH INP VSS cap_cmim w=25.8u l=25.8u                ; 1 pF hold for in+ (kT/C 64 uV, cancelled by the loop while P1A is high)
-* --- AON dummy load: the same series load that Cf puts on AOP in P2 (R5). Cf (1.44 pF) in series with
-*     ~13 pF at SNS is ~1.3 pF: 11 units, held at VR in P1 and joined to AON in P2 like CFX
+
+* AON dummy load: Cf in series with ~13 pF at SNS puts ~1.3 pF on AOP in P2, so 11 units, held at VR in P1
+* and joined to AON in P2 like CFX, load AON alike (R5)
 XCD1 DMX VSS cap_cmim w=8.944u l=8.944u
 XCD2 DMX VSS cap_cmim w=8.944u l=8.944u
 XCD3 DMX VSS cap_cmim w=8.944u l=8.944u
@@ -57,7 +57,8 @@ XCD11 DMX VSS cap_cmim w=8.944u l=8.944u
 XD2 DMX P1 VR VSS sg13_hv_nmos w=2u l=0.45u         ; as S2
 XD3N DMX P2 AON VSS sg13_hv_nmos w=2u l=0.45u       ; as S3
 XD3P DMX P2B AON VDD sg13_hv_pmos w=4u l=0.45u
-* --- estimated wire loads
+
+* Wire loads
 XCW1 SNS VSS cparasitic c=30f          ; summing node: Cf array and switches
 XCW2 CFX VSS cparasitic c=30f
 XCW3 AOP VSS cparasitic c=40f          ; outputs run to the S/H

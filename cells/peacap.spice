@@ -1,13 +1,10 @@
-* Peacap top level: the whole readout channel (not a signoff cell; benches .include it).
-* Pins: VDD VSS CLK VCM EXP EXN SNS TSTP TSTN OUTP OUTN
-*   CLK  500 kHz, 50 %, high = P1 (reset and auto-zero), low = P2 (amplify)
-*   VCM  common-mode reference in (1.2 V, gate load only); vref buffers it to VR
-*   EXP/EXN  rail-to-rail excitation of the sensor's fixed plates; SNS the proof-mass (sense) pin
-*   TSTP/TSTN  self-test: switch Ct+ (Ct-) to follow EXP (EXN); low holds the test plate at VSS
-*   OUTP/OUTN  filtered differential output: V(OUTP)-V(OUTN) = g_buf * 4*Vexc*dC/Cf (plus offset)
-* Wire loads: kit cparasitic capacitors, estimated from the floor plan (phase lines run ~300 um to the
-* core and the S/H; pads are ~100 um away). They move with the kit's cap_cpara.
+* Peacap readout channel
+
 .subckt peacap VDD VSS CLK VCM EXP EXN SNS TSTP TSTN OUTP OUTN
+* Wire loads are kit cparasitic capacitors estimated from the floor plan: phase lines run ~300 um to the
+* core and the S/H, pads are ~100 um away.
+
+* Blocks
 Xbias VDD VSS IOPA IBUF IREF bias
 Xph VDD VSS CLK P1E P1EB P1A P1AB P1 P1B P2 P2B P2A P2AB EX EXB phases
 Xdrv VDD VSS EX EXB TSTP TSTN EXP EXN TDP TDN drivers
@@ -20,7 +17,8 @@ Xlpf VSS BP BN OUTP OUTN lpf
 * Decouple the supply on chip: 100 pF of thick-oxide NMOS (4.4 fF/um^2) against the bond wire; the plate
 * drivers draw 16.5 pC from VDD at each clock edge
 XDEC VSS VDD VSS VSS sg13_hv_nmos w=10u l=10u ng=1 m=225
-* --- estimated wire loads between blocks
+
+* Wire loads between blocks
 XW1 P1 VSS cparasitic c=40f
 XW2 P1B VSS cparasitic c=40f
 XW3 P2 VSS cparasitic c=40f
