@@ -1,6 +1,7 @@
 """Tests of the noise estimate's own arithmetic and input handling (peacap/noise.py)."""
 
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -115,3 +116,185 @@ def test_main_outside_signoff_fails(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(noise.NoiseError, match="command bench"):
         noise.main()
+
+
+# ---- R12: the in+ hold's kT/C, the CM servo's suppression, the followers alone ----
+
+def in_band_af(per_sample_v2):
+    return math.sqrt(per_sample_v2 / 250) / GAIN * 1e18
+
+
+def test_in_plus_term_known_answer():
+    # 1 pF at 27 C: kT/C = 4.1441e-9 V^2; 4 g_n^2 = 4 * 9.4^2 = 353.44; lead 20 ns against f_c = 5 MHz:
+    # residual^2 = exp(-2 * 20n * 2 pi * 5M) = exp(-1.25664) = 0.28463 -> 4.1688e-7 V^2 per sample
+    per_sample = noise.in_plus_variance(1e-12, 27, 20e-9, 5e6, 9.4)
+    assert per_sample == pytest.approx(4.1688e-7, rel=1e-3)
+    result = noise.estimate(0, 0, 0, 0, 9.4, CF, VEXC, BIG_CS, 27, n_inp_sample=per_sample)
+    assert result["n_inp_af"] == pytest.approx(in_band_af(4.1688e-7), rel=1e-3)
+    assert result["n_inp_af"] == pytest.approx(4.454, rel=2e-3)
+
+
+def test_in_plus_term_falls_with_the_lead_and_the_loop():
+    short = noise.in_plus_variance(1e-12, 27, 5e-9, 4.47e6, 9.36)
+    long = noise.in_plus_variance(1e-12, 27, 150e-9, 4.47e6, 9.36)
+    assert long < 1e-3 * short
+    # rms residual exp(-lead/tau): 5 ns at 4.47 MHz leaves 0.869 of the step
+    assert math.sqrt(short / (4 * 9.36 ** 2 * 1.380649e-23 * 300.15 / 1e-12)) == pytest.approx(0.8689, rel=1e-3)
+
+
+@pytest.mark.parametrize("bad", [dict(lead_s=-5e-9), dict(lead_s=0), dict(fc_hz=0), dict(c_h=float("nan")),
+                                 dict(g_n=-9.4), dict(fc_hz=float("inf"))])
+def test_in_plus_term_nonsense_fails(bad):
+    values = dict(c_h=1e-12, temp_c=27, lead_s=5e-9, fc_hz=4.5e6, g_n=9.4) | bad
+    with pytest.raises(noise.NoiseError):
+        noise.in_plus_variance(**values)
+
+
+def step_response(r, d=10e-3, n_pre=8, n_post=30, base=1e-3):
+    cm = [base] * n_pre + [base + d * r ** k for k in range(n_post)]
+    vb = [0.9] * n_pre + [0.9 + d * (1 - r ** (k + 1)) for k in range(n_post)]
+    return cm, vb
+
+
+def test_servo_area_known_answer_single_pole():
+    # a servo of gain g per cycle leaves e[k] = D (1-g)^k: K = sum / D = (1 - r^30)/(1 - r); VB ends near D
+    cm, vb = step_response(0.8)
+    assert noise.servo_area(cm, vb, 8) == pytest.approx((1 - 0.8 ** 30) / 0.2 / (1 - 0.8 ** 30), rel=1e-3)
+    cm, vb = step_response(0.6)
+    assert noise.servo_area(cm, vb, 8) == pytest.approx(2.5, rel=1e-3)
+    # a negative step (and VB moving down) gives the same K
+    cm, vb = step_response(0.8, d=-10e-3)
+    assert noise.servo_area(cm, vb, 8) == pytest.approx(5.0, rel=1e-3)
+
+
+def test_servo_area_fails_on_unsettled_or_dead_servo():
+    cm, vb = step_response(0.8)
+    drifting = cm[:]
+    drifting[2:5] = [x - 1e-3 for x in drifting[2:5]]   # the CM 1 mV lower three cycles before: still moving
+    with pytest.raises(noise.NoiseError, match="not settled before"):
+        noise.servo_area(drifting, vb, 8)
+    # jitter of 0.1 mV from cycle to cycle on a 10 mV step is not drift
+    cm, vb = step_response(0.8)
+    jitter = [x + (1e-4 if k % 2 else -1e-4) for k, x in enumerate(cm)]
+    assert noise.servo_area(jitter, vb, 8) == pytest.approx(5.0, rel=0.02)
+    cm, vb = step_response(0.99)            # barely decays in 30 cycles
+    with pytest.raises(noise.NoiseError, match="did not settle after"):
+        noise.servo_area(cm, vb, 8)
+    cm, vb = step_response(0.5)
+    with pytest.raises(noise.NoiseError, match="no integral action"):
+        noise.servo_area(cm, [0.9] * len(vb), 8)
+    with pytest.raises(noise.NoiseError, match="needs"):
+        noise.servo_area(cm[:12], vb[:12], 8)
+
+
+def test_suppression_known_answer():
+    assert noise.suppression(1e3, 6.0) == pytest.approx(2 * 6 * math.sin(math.pi * 1e3 / 500e3), rel=1e-9)
+    assert noise.suppression(1e3, 6.0) == pytest.approx(0.075398, rel=1e-4)
+    assert noise.suppression(100e3, 6.0) == 1.0
+
+
+def log_grid(f1, f2, per_decade=200):
+    n = int(round(math.log10(f2 / f1) * per_decade))
+    return [f1 * (f2 / f1) ** (i / n) for i in range(n + 1)]
+
+
+def test_cm_variance_known_answer():
+    # flat 1 uV/rtHz at the output CM, K = 6: c_dm^2 * d^2 * 4 K^2 (pi/fs)^2 * (1000^3 - 1)/3 (sin ~ its argument)
+    f = log_grid(1, 1e3)
+    d = [1e-6] * len(f)
+    expected = 4 * 1e-12 * 4 * 36 * (math.pi / 500e3) ** 2 * (1e9 - 1) / 3
+    assert noise.cm_variance(f, d, 6.0, 2.0, 0.0) == pytest.approx(expected, rel=2e-3)
+    # the servo's own noise adds unsuppressed, times c_dm^2
+    assert noise.cm_variance(f, d, 6.0, 2.0, 1e-10) == pytest.approx(expected + 4e-10, rel=2e-3)
+    with pytest.raises(noise.NoiseError, match="span"):
+        noise.cm_variance(f[40:], d[40:], 6.0, 2.0, 0.0)
+    with pytest.raises(noise.NoiseError):
+        noise.cm_variance(f, d, 0.0, 2.0, 0.0)
+
+
+def test_flicker_extrapolated_known_answer():
+    # a 1/f density a^2/f from 1 Hz to 1 kHz integrates to a^2 ln(1000), measured from 100 Hz or from 1 Hz
+    f = log_grid(1, 1e3)
+    d = [1e-6 / math.sqrt(x) for x in f]
+    assert noise.flicker_extrapolated(f, d) == pytest.approx(1e-12 * math.log(1e3), rel=1e-3)
+    # a bench artefact below 100 Hz (10x the density) is not counted
+    d_art = [x * (10 if fx < 90 else 1) for x, fx in zip(d, f)]
+    assert noise.flicker_extrapolated(f, d_art) == pytest.approx(1e-12 * math.log(1e3), rel=1e-3)
+    with pytest.raises(noise.NoiseError, match="span"):
+        noise.flicker_extrapolated(f[500:], d[500:])
+
+
+def test_integrate_fails_on_garbled_spectrum():
+    with pytest.raises(noise.NoiseError):
+        noise.integrate([1, 10, 5], [1, 1, 1])
+    with pytest.raises(noise.NoiseError):
+        noise.integrate([1, 10], [1])
+
+
+def falling_edge(t, t_fall, vdd=3.3, edge=1e-9):
+    return [vdd if x < t_fall else 0.0 if x > t_fall + edge else vdd * (1 - (x - t_fall) / edge) for x in t]
+
+
+def test_p1e_lead_known_answer_and_order():
+    t = [i * 0.1e-9 for i in range(int(6e-6 / 0.1e-9) + 1)]
+    vdd = [3.3] * len(t)
+    # P1E falls at 3.000 us and 5.000 us, P1A 150 ns and 120 ns later: the least lead is 120 ns
+    p1e = [min(a, b) for a, b in zip(falling_edge(t, 3.0e-6), [3.3 if x < 5.0e-6 else 0 for x in t])]
+    p1e = [3.3 if 4e-6 < x < 5.0e-6 else v for x, v in zip(t, p1e)]
+    p1a = [3.3 if x < 3.15e-6 or 4e-6 < x < 5.12e-6 else 0.0 for x in t]
+    assert noise.p1e_lead(t, vdd, p1e, p1a) == pytest.approx(120e-9, abs=1e-9)
+    # swapped: P1A falls first -> a negative lead fails
+    with pytest.raises(noise.NoiseError, match="must fall first"):
+        noise.p1e_lead(t, vdd, p1a, p1e)
+    # no edge in a cycle fails
+    with pytest.raises(noise.NoiseError, match="fell 0 times"):
+        noise.p1e_lead(t, vdd, [3.3] * len(t), p1a)
+
+
+def test_servo_circuit_clocks_the_loop_bench():
+    circuit = noise.circuit_from_loop_deck((ROOT / "benches/loop.sp").read_text())
+    clocked = noise.servo_circuit(circuit)
+    lowered = [line.split()[0].lower() for line in clocked.splitlines() if line.split()]
+    assert not any(name.startswith("rdc") or name.startswith("e") for name in lowered)
+    assert "vp1e" not in lowered and "bp1e" in lowered and "rp1eb" in lowered
+    assert re.search(r"(?im)^Vpcm \S+ \S+ PWL\(0 0 9\.05e-05 0 9\.051e-05 0\.02\)", clocked)
+    assert re.search(r"(?im)^Vdd vdd 0 PWL\(0 0 2e-06 \{vdd\}\)", clocked)
+    with pytest.raises(noise.NoiseError, match="lacks vp2a"):
+        noise.servo_circuit(re.sub(r"(?im)^Vp2a .*$", "", circuit))
+
+
+def test_probe_nodes_and_missing_probe():
+    circuit = noise.circuit_from_loop_deck((ROOT / "benches/loop.sp").read_text())
+    assert noise.probe_nodes(circuit) == ("sns", "inmg", "xc.xcm.vb")
+    with pytest.raises(noise.NoiseError, match="Vpdm"):
+        noise.probe_nodes(re.sub(r"(?im)^Vpdm .*$", "", circuit))
+
+
+def test_in_plus_hold_read_from_netlist():
+    text = "XCH INP VSS cap_cmim w=25.8u l=25.8u ; 1 pF\n"
+    assert noise.in_plus_hold(text) == pytest.approx(1.5e-15 * 25.8 ** 2 + 40e-18 * 4 * 25.8, rel=1e-9)
+    with pytest.raises(noise.NoiseError, match="found 0"):
+        noise.in_plus_hold("XCHP SHP VR cap_cmim w=25.82u l=25.82u\n")
+    with pytest.raises(noise.NoiseError, match="cannot read"):
+        noise.in_plus_hold("XCH INP VSS cap_cmim w=25.8 l=25.8\n")
+
+
+def test_read_wrdata_fails_on_garbled_or_missing(tmp_path):
+    good = tmp_path / "a.txt"
+    good.write_text(" frequency onoise_spectrum\n 1.0e+00 2.0e-06\n 1.0e+01 1.0e-06\n")
+    assert noise.read_wrdata(good, ["frequency"])["onoise_spectrum"] == [2e-6, 1e-6]
+    bad = tmp_path / "b.txt"
+    bad.write_text(" frequency onoise_spectrum\n 1.0e+00 2.0e-06\n 1.0e+01 nan\n")
+    with pytest.raises(noise.NoiseError, match="unparsed"):
+        noise.read_wrdata(bad, ["frequency"])
+    with pytest.raises(noise.NoiseError, match="no column"):
+        noise.read_wrdata(good, ["time"])
+    with pytest.raises(noise.NoiseError, match="wrote no"):
+        noise.read_wrdata(tmp_path / "none.txt", ["time"])
+
+
+def test_hold_lines_with_in_plus_held():
+    lines = noise.hold_lines(1, in_plus_held=True)
+    assert "alter vp1e dc = 0" in lines and "alter vp1eb dc = $vh" in lines and "alter vp1a dc = $vh" in lines
+    with pytest.raises(noise.NoiseError):
+        noise.hold_lines(2, in_plus_held=True)
