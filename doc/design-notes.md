@@ -10,6 +10,15 @@ from schematic simulations with `signoff sim` in working folders outside the rep
   Fix: cascodes L = 1u, sinks L = 4u, input pair 320u/1u at 50 uA: A0 = 81 dB, crossover 1.85-1.98 MHz,
   full scale 99.5 % at tt (core with bench phases).
 
+- **NMOS cascode out of saturation at full scale (R13).** Loop bench held in P2 with AOP at VR - FS, fast
+  (AOP = 0.652 V, Cf = 1.313 pF): the AOP-side cascode MN6 was 52 mV short of vdsat (kit model vds - vdss
+  -48 mV) while the sinks kept +165 mV, and the loop gain at 1 kHz fell from 40.4 dB (mid) to 28.9 / 19.4 dB at
+  the two ends. Cause: sink and cascode vdsat left only about 113 mV between them at fast, and the single VCN
+  diode (2u/4u) gave the sinks more room hot and fast (+165) than slow (+105). Fix: cascodes 100u/1u (-40 mV
+  vdsat), sinks and the VBN unit at one-third lower density (15u/4u unit, MN1/2 112.5u, MN3/4 18.75u/2u), VCN
+  diode 3.4u/4u. Every sink and cascode keeps >= 67 mV (model >= 70) at tt, slow, fast, fast at 3.0 V and slow
+  at 105 C; pm_dm_p1 is 57.8 deg at fast (loop bench, schematic, 2026-12-23).
+
 ## Common-mode loop (cells/cmfb.spice)
 - **No integral action in the plan's scheme.** The plan's refresh capacitors charged between VR and the
   control node itself move no net charge per cycle (the second review's case 1): the output CM would sit
@@ -92,14 +101,16 @@ from schematic simulations with `signoff sim` in working folders outside the rep
   control devices 12.5u/2u (2 x 25 um^2) and Castello Cs = 800 fF; still 0.3 mV over the last two of 20
   cycles, so the benches now run 30 cycles before the first reading.
 
-## Auto-zero switch S1 (cells/core.spice)
-- **Sensor-open P1 loop at 52.7 deg** (loop bench, tt; limit 55): with the sensor open, SNS carries only ~4.5 pF,
-  the P1 loop crosses at 11.6 MHz, and S1's ~4 kohm (0.6u) into the ~1.3 pF at AOP adds a pole near 40 MHz.
-  Fix: S1 1.2u with a 0.6u dummy: 58.2 deg at tt. Its trapped charge doubles before the dummy (R3).
 
 ## Loop bench (benches/loop.sp)
 - **Margins read 408 deg**: ngspice's continuous phase started a turn higher for the sensor-open P1 loop;
   the bench now wraps every phase into (-360, 0] before adding 180 deg.
+- **Saturation margin without device parameters** (R13). A plain signoff run renumbers devices, so @-device
+  values cannot be read. 2*Id/gm from a replica overstated the kit model's vdss by 75 mV on the sinks and
+  250 mV on the top sources (it leaves out the slope factor n). Fix: vdsat ~ 2*Id/gms + kT/q, gms measured on a
+  replica by stepping its source +-1 mV: within -1 to +15 mV of vdss on sinks and cascodes (top sources 50 mV
+  conservative), checked in a --schematic run at fast.
+- **A guard that never fired.** In an ngspice `if`, `<` is read as a redirection; `lt`/`gt` work.
 - **Control-script pitfalls** (ngspice 45): a string compared with `=` in `if` is read as a vector, and a
   vector made in one analysis's plot is gone once the next analysis runs; the benches loop over numbers and
   keep results as strings (`set x = "$&y"`).
@@ -114,3 +125,19 @@ from schematic simulations with `signoff sim` in working folders outside the rep
 - **Long transients stopped at clock edges** ("timestep too small", trouble with node clk) in about 40 % of
   the 30-cycle runs (8 of 20 offset samples in the first CI run). With 1 Tohm from every node to ground
   (.options rshunt) the channel bench at tt ran clean.
+
+## Noise estimate (peacap/noise.py)
+- **A bench artefact counted as follower noise** (R12). 9.1 of 14.1 aF at tt was "followers and filter".
+  Cause: the op-amp bias line's flicker reached OUTP-OUTN below about 10 Hz through the held bench's 10 Gohm
+  paths and a CM loop without its servo. Fix: followers and filter measured alone, driven by noiseless sources
+  at the held S/H level (1.2 aF); the CM path counted on its own, weighted by the servo's suppression measured
+  in a clocked step run (K = 6.0 cycles, 0.075 at 1 kHz).
+- **The servo step run failed its own settle check at fast.** At fast the settled output CM jitters by
+  0.1-0.2 mV from cycle to cycle, and the check compared single samples against 2 % of a 10 mV step. Fix: a
+  baseline of six samples, 3-sample means for the drift check, a 20 mV step.
+- **The in+ hold's kT/C was missing** (R12, second review case 2). About 7 aF was not in the total: with a
+  5 ns P1E lead against a P1 loop of 4.3-4.7 MHz (tau about 35 ns) the loop follows only 12-15 % of INP's
+  sampled step before S1 seals SNS. Fix: the term is computed from the generator's measured lead and the
+  measured P1 crossover.
+- **The held-P1 noise at SNS rose from 4.8e-9 to 7.3e-9 V^2** when the held-P1 runs took P1E low (INP
+  floating on its 1 pF hold, the state when S1 opens). Not yet separated; n_p1 is now the largest part.
