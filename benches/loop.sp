@@ -121,13 +121,13 @@ Erg_mn5 rg_mn5 0 vol='v(xc.xa.vcn)'
 Ers_mn5 rs_mn5 0 vol='v(xc.xa.fp) + v(dvs)'
 Erd_mn5 rdd_mn5 0 vol='v(xc.xa.fp) + 1'
 Vr_mn5 rdd_mn5 rd_mn5 DC 0
-XR_mn5 rd_mn5 rg_mn5 rs_mn5 0 sg13_hv_nmos w=100u l=1u ng=20 m=1
+XR_mn5 rd_mn5 rg_mn5 rs_mn5 0 sg13_hv_nmos w=300u l=2u ng=30 m=1
 * mn6: NMOS cascode, AOP side
 Erg_mn6 rg_mn6 0 vol='v(xc.xa.vcn)'
 Ers_mn6 rs_mn6 0 vol='v(xc.xa.fn) + v(dvs)'
 Erd_mn6 rdd_mn6 0 vol='v(xc.xa.fn) + 1'
 Vr_mn6 rdd_mn6 rd_mn6 DC 0
-XR_mn6 rd_mn6 rg_mn6 rs_mn6 0 sg13_hv_nmos w=100u l=1u ng=20 m=1
+XR_mn6 rd_mn6 rg_mn6 rs_mn6 0 sg13_hv_nmos w=300u l=2u ng=30 m=1
 * mp5: PMOS cascode, AON side
 Erg_mp5 rg_mp5 0 vol='v(xc.xa.vcp)'
 Ers_mp5 rs_mp5 0 vol='v(xc.xa.dp) + v(dvs)'
