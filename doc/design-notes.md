@@ -19,6 +19,19 @@ from schematic simulations with `signoff sim` in working folders outside the rep
   diode 3.4u/4u. Every sink and cascode keeps >= 67 mV (model >= 70) at tt, slow, fast, fast at 3.0 V and slow
   at 105 C; pm_dm_p1 is 57.8 deg at fast (loop bench, schematic, 2026-12-23).
 
+- **Gain 10 dB short at 1 kHz in held P2.** v(aop)/v(inmg) read 61.6 dB at fast against the 71.6 dB that the
+  device conductances give. Cause: INP floats on its hold in P2, and the input gate (0.84 pF to the tail) and
+  its gate-drain overlap (55 fF to FP, which swings AON/(gm*ro)) made INP follow INM by 0.82, so the
+  differential input fell to 0.31 of vin. The output resistance was not the cause. Fix: input pair 160u/0.5u
+  (a quarter of the gate area, half the overlap), 3 pF more hold on INP inside the op-amp, 2u cascodes so FP
+  moves less. Loop bench: t1k_mid +12 to +13 dB, pm_dm_p1 +1.4 deg.
+- **Gain lower at the hi end than at lo at fast (-7 dB against -2.5 dB).** At hi, AON = 0.65 V puts the
+  AON-side cascode near its edge; FP then swings more and couples through the input overlap into the floating
+  INP. Fix: as above, plus a VCN diode of 4.2u (113 mV of cascode margin at fast). The fast ends are still
+  3.9 to 4.8 dB below mid (open).
+- **Cross-coupled neutralization rejected.** 45 fF INP-FN and INM-FP cancels the overlap only while FP and FN
+  swing equally; at fast it gave lo +6 dB and hi -10 dB against mid (scratch runs).
+
 ## Common-mode loop (cells/cmfb.spice)
 - **No integral action in the plan's scheme.** The plan's refresh capacitors charged between VR and the
   control node itself move no net charge per cycle (the second review's case 1): the output CM would sit
