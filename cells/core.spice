@@ -39,7 +39,7 @@ XS3P CFX P2B AOP VDD sg13_hv_pmos w=4u l=0.45u
 * and kT/C onto SNS before S1 seals it
 XSE INP P1E VR VSS sg13_hv_nmos w=0.6u l=0.45u      ; small: its charge lands on a 1 pF hold and is followed by the P1 loop
 XSED INP P1EB INP VSS sg13_hv_nmos w=0.3u l=0.45u   ; half-size dummy
-XCH INP VSS cap_cmim w=25.8u l=25.8u                ; 1 pF hold for in+ (kT/C 64 uV, cancelled by the loop while P1A is high)
+XCH INP VSS cap_cmim w=25.8u l=25.8u                ; 1 pF hold for in+; the op-amp adds 3 pF (XCH2): kT/C 32 uV, followed by the P1 loop while P1A is high
 
 * AON dummy load: Cf in series with ~13 pF at SNS puts ~1.3 pF on AOP in P2, so 11 units, held at VR in P1
 * and joined to AON in P2 like CFX, load AON alike (R5)

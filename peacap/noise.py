@@ -507,11 +507,13 @@ def sh_capacitors(netlist):
 
 
 def in_plus_hold(netlist):
-    """C_h (farads, typical density): the cap_cmim XCH on INP in the core; exactly one must be found."""
-    lines = re.findall(r"(?im)^XCH\s+INP\s+\S+\s+cap_cmim\b.*$", netlist)
-    if len(lines) != 1:
-        raise NoiseError(f"found {len(lines)} in+ hold capacitors (XCH INP ... cap_cmim) in the netlist, not one")
-    return _cmim_size(lines[0], "XCH")
+    """C_h (farads, typical density): every cap_cmim XCH... on INP (the core's hold and the op-amp's own);
+    at least one must be found."""
+    lines = re.findall(r"(?im)^(XCH\w*)\s+INP\s+\S+\s+cap_cmim\b.*$", netlist)
+    full = re.findall(r"(?im)^XCH\w*\s+INP\s+\S+\s+cap_cmim\b.*$", netlist)
+    if not full:
+        raise NoiseError("found no in+ hold capacitor (XCH... INP ... cap_cmim) in the netlist")
+    return sum(_cmim_size(line, name) for name, line in zip(lines, full))
 
 
 def run_ngspice(folder, name, text):

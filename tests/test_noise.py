@@ -273,7 +273,10 @@ def test_probe_nodes_and_missing_probe():
 def test_in_plus_hold_read_from_netlist():
     text = "XCH INP VSS cap_cmim w=25.8u l=25.8u ; 1 pF\n"
     assert noise.in_plus_hold(text) == pytest.approx(1.5e-15 * 25.8 ** 2 + 40e-18 * 4 * 25.8, rel=1e-9)
-    with pytest.raises(noise.NoiseError, match="found 0"):
+    both = text + "XCH2 INP VSS cap_cmim w=44.7u l=44.7u\n"
+    assert noise.in_plus_hold(both) == pytest.approx(
+        1.5e-15 * (25.8 ** 2 + 44.7 ** 2) + 40e-18 * 4 * (25.8 + 44.7), rel=1e-9)
+    with pytest.raises(noise.NoiseError, match="found no"):
         noise.in_plus_hold("XCHP SHP VR cap_cmim w=25.82u l=25.82u\n")
     with pytest.raises(noise.NoiseError, match="cannot read"):
         noise.in_plus_hold("XCH INP VSS cap_cmim w=25.8 l=25.8\n")
