@@ -1,6 +1,6 @@
 Peacap channel bench: whole channel at +-100 fF
-* Two transients from power-up (dC = +100 fF, then -100 fF), 30 cycles each, with the supply through its
-* package; then dC = 0 with that supply and with an ideal one (R14). Prints:
+* Three transients from power-up, 30 cycles each: dC = +100 fF and -100 fF with the supply through its
+* package, then +100 fF again from an ideal supply (R14). Prints:
 *   fs_pct     full scale at the pins: -(Vout(+dC) - Vout(-dC))/2 over 4*dC*Vexc/Cf, in %
 *              (Vout = OUTP - OUTN averaged over the last period; the minus: +dC pulls AOP down)
 *   fs_sh_pct  the same at the S/H output (SHP - SHN, held); gbuf = fs_pct/fs_sh_pct (R2)
@@ -9,7 +9,9 @@ Peacap channel bench: whole channel at +-100 fF
 *   cm_err_uv  output CM error (AOP+AON)/2 - VR at the last fall of P2A, worst of the two runs (R4, R5)
 *   settle_uv  change of the S/H output over the last two cycles, worst of the runs (R8); fs_pct is
 *              printed only when it is under 100 uV
-*   dsupply_ff offset with the package's supply less offset with an ideal supply, input-referred (R14)
+*   offset_ff  (Vout(+dC) + Vout(-dC))/2, input-referred, mismatch off (R3)
+*   dsupply_ff offset with the package's supply less offset with an ideal supply, input-referred (R14):
+*              the +100 fF outputs of runs 1 and 3, less the part that the change of vexc explains
 *   tr_*       operating values at the end of P2 and of P1, for the loop bench's comparison (R7)
 .param dc=100f
 .param rvcm=10k tstp_on=0 tstn_on=0
@@ -24,18 +26,15 @@ C2 exn sns {5p-dc}
 set noaskquit
 save vdd outp outn exp exn sns xdut.shp xdut.shn xdut.aop xdut.aon xdut.vr xdut.p2a xdut.vctl xdut.xcore.xcm.vb i(vcf)
 
-* Run +dC, -dC, then dC = 0 with the package and with an ideal supply (each tran makes a new plot, so
-* results are kept as strings)
-foreach run 1 2 3 4
+* Run +dC, -dC, then +dC from an ideal supply (each tran makes a new plot, so results are kept as strings)
+foreach run 1 2 3
   if $run = 2
     alter c1 = 4.9p
     alter c2 = 5.1p
   end
   if $run = 3
-    alter c1 = 5p
-    alter c2 = 5p
-  end
-  if $run = 4
+    alter c1 = 5.1p
+    alter c2 = 4.9p
     alter rpkg = 1e-3
     alter lpkg = 1e-15
   end
@@ -98,12 +97,10 @@ end
 if ($settle_3) > settle_uv
   let settle_uv = ($settle_3)
 end
-if ($settle_4) > settle_uv
-  let settle_uv = ($settle_4)
-end
 let gain_mv_ff = 1e3*ideal/100*fs_pct/100
-let offset_ff = -1e3*($outd_3)/gain_mv_ff
-let dsupply_ff = -1e3*(($outd_3) - ($outd_4))/gain_mv_ff
+let offset_ff = -1e3*(($outd_1) + ($outd_2))/2/gain_mv_ff
+let dvexc = (($vexc_1) - ($vexc_3))/($vexc_1)
+let dsupply_ff = -1e3*(($outd_1) - ($outd_3) - ($outd_1)*dvexc)/gain_mv_ff
 print cf_pf vexc fs_sh_pct gbuf cm_err_uv settle_uv offset_ff dsupply_ff
 if settle_uv < 100
   print fs_pct
