@@ -1,107 +1,134 @@
-* phases: non-overlapping phase generator for the Peacap channel (sg13_hv static CMOS).
-* CLK high = P1 (reset family P1E, P1A, P1), CLK low = P2 (amplify family P2, P2A); EX high in P2.
+* Peacap phase generator
 *
-* Structure
-*   CLK -> two inverters (ck_b, ck).
-*   NOR1 (ck_b, P2 pin) -> a -> delay pair DA1 -> a1 -> delay pair DA2 -> a2   (P1 branch)
-*   NOR2 (ck,   P1 pin) -> b -> delay pair DB1 -> b1                           (P2 branch)
-*   P1E = a AND a2, P1A = a1 AND a2, P1 = a2: the three fall staggered (a, a1, a2) and rise
-*   together (a2). P2A = b AND b1, P2 = b1: P2A falls first (b), P2 one pair later (b1), both rise
-*   together (b1). The cross-coupled feedback is taken from the P1 and P2 output pins, i.e. after
-*   the delay chains and the output buffers, so a branch starts only once the other has fallen.
-*   EX: NOR latch set by the P2 pin, reset by the P1A pin (long-L NORs give its few ns of delay).
-*   Each output pair X/XB: a drive node s (= not X) feeds X through a transmission gate and XB
-*   through an inverter; a weak cross-coupled inverter pair on the two inner nodes makes them cross
-*   together, and two equal final inverters drive X and XB, so true and complement switch together.
-*
-* Which delay sets what (figures: schematic, benches/phases.sp, tt / slow / fast, 20 cycles)
-*   p1e_lead (P1E fall -> P1A fall): pair DA1 (L=3.25u inverters); 5.1 / 4.8 / 5.7 ns.
-*   p1a_lead (P1A fall -> P1 fall):  pair DA2 (L=4u inverters); 4.8 / 4.3 / 5.5 ns.
-*   p2a_lead (P2A fall -> P2 fall):  pair DB1 (L=5u inverters); 7.4 / 6.8 / 8.2 ns.
-*   gap at the end of P1 (P1 down -> P2/P2A up): NOR2 + DB1 + output stage of P2/P2A;
-*     6.5 / 6.0 / 7.1 ns (10% to 10%).
-*   gap at the end of P2 (P2 down -> P1 family up): NOR1 + DA1 + DA2 + output stage of P1x;
-*     9.3 / 8.5 / 10.4 ns.
-*   EX after P2 / after P1A: the two long-L NORs of the EX latch (L=2u) and the EX output stage;
-*     3.9 / 2.0 ns at tt.
-* Supply: 4.1 / 3.8 / 4.5 uA average, loads included. Complement skew at 50%: <= 0.15 ns.
-*
-* Loads met (bench): P1E, P1EB, P1A, P1AB 30 fF; P1, P1B, P2, P2B 250 fF; P2A, P2AB 120 fF;
-* EX, EXB 150 fF. Final stages sized for about 1 ns edges at these loads (no more, to save power).
+* CLK high = P1 family (P1E, P1A, P1), CLK low = P2 family (P2, P2A); EX high in P2.
+* End of P1: P1E falls with CLK; P1A falls after the long delay DL (~0.2 us: the P1 loop settles
+* after P1E opens); P1 falls after DA; P2 and P2A rise after DB once the P1 pin is down.
+* End of P2: P2A falls with CLK; P2 falls after DB; the P1 family rises together once the P2
+* pin is down (DL is fast on that edge: its cap is reset by a wide NMOS).
+* Every delay is an rppd resistor charging a cap_cmim, read by a Schmitt trigger: delays follow
+* R*C (+-10% each at the corners), not the MOS, and no long-L gate meets a fast edge (R10).
+* Output pairs X/XB: node s (= not X) drives X through an always-on transmission gate and XB
+* through an inverter; a weak cross-coupled pair on the inner nodes aligns their crossings.
 
 .subckt phases VDD VSS CLK P1E P1EB P1A P1AB P1 P1B P2 P2B P2A P2AB EX EXB
 
-* ---- clock input buffer ----
+* Buffer the clock
 XMI1P ck_b CLK VDD VDD sg13_hv_pmos w=1.2u l=0.4u ng=1 m=1    $ small: 5 ns input edges, limits shoot-through
 XMI1N ck_b CLK VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1   $ small: 5 ns input edges, limits shoot-through
 XMI2P ck ck_b VDD VDD sg13_hv_pmos w=1.2u l=0.4u ng=1 m=1     $ restores ck for NOR2
 XMI2N ck ck_b VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1    $ restores ck for NOR2
 XCWCLK CLK VSS cparasitic c=10f                              $ wire estimate: CLK pin to the input inverter
 
-* ---- NOR1: a = not(ck_b or P2) : P1 branch may start only when P2 (pin) is down ----
+* Gate the P1 branch: a = not(ck_b or P2 pin), P1 starts only once P2 is down
 XMN1PA n1s ck_b VDD VDD sg13_hv_pmos w=1.2u l=0.4u ng=1 m=1   $ series PMOS, 2x for the stack
 XMN1PB a P2 n1s VDD sg13_hv_pmos w=1.2u l=0.4u ng=1 m=1       $ series PMOS, feedback from the P2 pin
-XMN1NA a ck_b VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1    $ minimum: drives one delay pair and a NAND
+XMN1NA a ck_b VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1    $ minimum: drives DL's switches and a NAND
 XMN1NB a P2 VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1      $ minimum
 XCWA a VSS cparasitic c=5f                                     $ wire estimate
+XCWN1 n1s VSS cparasitic c=3f                                  $ wire estimate; holds n1s within the rails when both PMOS are off
 
-* ---- NOR2: b = not(ck or P1) : P2 branch may start only when P1 (pin) is down ----
+* Gate the P2 branch: b = not(ck or P1 pin), P2 starts only once P1 is down
 XMN2PA n2s ck VDD VDD sg13_hv_pmos w=1.2u l=0.4u ng=1 m=1     $ series PMOS, 2x for the stack
 XMN2PB b P1 n2s VDD sg13_hv_pmos w=1.2u l=0.4u ng=1 m=1       $ series PMOS, feedback from the P1 pin
 XMN2NA b ck VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1      $ minimum
 XMN2NB b P1 VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1      $ minimum
 XCWB b VSS cparasitic c=5f                                     $ wire estimate
+XCWN2 n2s VSS cparasitic c=3f                                  $ wire estimate; holds n2s within the rails when both PMOS are off
 
-* ---- delay pairs: long-L inverters, delay grows as L^2 (about 5 ns a pair at L=4u), low power ----
-XDA1P1 a_m a VDD VDD sg13_hv_pmos w=0.9u l=3.25u ng=1 m=1      $ DA1: sets p1e_lead; P 3x N for equal edges
-XDA1N1 a_m a VSS VSS sg13_hv_nmos w=0.3u l=3.25u ng=1 m=1      $ DA1
-XDA1P2 a1 a_m VDD VDD sg13_hv_pmos w=0.9u l=3.25u ng=1 m=1     $ DA1
-XDA1N2 a1 a_m VSS VSS sg13_hv_nmos w=0.3u l=3.25u ng=1 m=1     $ DA1
-XDA2P1 a1_m a1 VDD VDD sg13_hv_pmos w=0.9u l=4u ng=1 m=1    $ DA2: sets p1a_lead
-XDA2N1 a1_m a1 VSS VSS sg13_hv_nmos w=0.3u l=4u ng=1 m=1    $ DA2
-XDA2P2 a2 a1_m VDD VDD sg13_hv_pmos w=0.9u l=4u ng=1 m=1    $ DA2
-XDA2N2 a2 a1_m VSS VSS sg13_hv_nmos w=0.3u l=4u ng=1 m=1    $ DA2
-XDB1P1 b_m b VDD VDD sg13_hv_pmos w=0.9u l=5u ng=1 m=1      $ DB1: sets p2a_lead (>= 5 ns) and the P1->P2 gap
-XDB1N1 b_m b VSS VSS sg13_hv_nmos w=0.3u l=5u ng=1 m=1      $ DB1
-XDB1P2 b1 b_m VDD VDD sg13_hv_pmos w=0.9u l=5u ng=1 m=1     $ DB1
-XDB1N2 b1 b_m VSS VSS sg13_hv_nmos w=0.3u l=5u ng=1 m=1     $ DB1
+* Delay the fall of a by ~0.2 us (DL, sets p1e_lead): a low -> xl charges through RL
+XDLP xr a VDD VDD sg13_hv_pmos w=0.6u l=0.4u ng=1 m=1         $ switch: on-resistance << RL
+XRL xr xl VSS rppd w=0.5u l=365u b=0                          $ ~190 kohm (730 sq): RL*CL ~ 0.19 us, p1e_lead ~ 0.2 us
+XCL xl VSS cap_cmim w=26u l=26u                               $ ~1.0 pF: 1.7 uA average at 500 kHz
+XDLN xl a VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1 m=1          $ wide: resets CL in ~2 ns when a rises (P2->P1 gap)
+* Read xl (Schmitt trigger, thresholds ~0.6 / 0.4 VDD), buffer: a_d = a, fall delayed
+XSLP1 slp xl VDD VDD sg13_hv_pmos w=0.6u l=0.4u ng=1 m=1      $ input stack; equal to XSLPF: low threshold ~0.4 VDD
+XSLP2 sl_q xl slp VDD sg13_hv_pmos w=0.6u l=0.4u ng=1 m=1      $ input stack
+XSLN2 sl_q xl sln VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1     $ input stack
+XSLN1 sln xl VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1     $ input stack; equal to XSLNF: high threshold ~0.6 VDD
+XSLPF slp sl_q VSS VDD sg13_hv_pmos w=0.6u l=0.4u ng=1 m=1     $ hysteresis feedback
+XSLNF sln sl_q VDD VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1    $ hysteresis feedback
+XCWSL1 sl_q VSS cparasitic c=3f                               $ wire estimates; as C elements they also let the
+XCWSL2 slp VSS cparasitic c=2f                               $ simulator's step control follow the trigger's
+XCWSL3 sln VSS cparasitic c=2f                               $ snap (the MOS models' charges do not)
+XBL1P sl_n sl_q VDD VDD sg13_hv_pmos w=0.6u l=0.4u ng=1 m=1   $ buffer: the gates downstream kick a strong inverter, not the trigger
+XBL1N sl_n sl_q VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1  $
+XBL2P a_d sl_n VDD VDD sg13_hv_pmos w=1.2u l=0.4u ng=1 m=1    $ drives two NANDs and the next stage
+XBL2N a_d sl_n VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1   $
 
-* ---- drive nodes s = not(phase) ----
-* P1E: s_e = nand(a, a2)
+* Delay a_d by ~5 ns (DA, sets p1a_lead): inverter, RA into CA, Schmitt trigger -> a2
+XDAP da_r a_d VDD VDD sg13_hv_pmos w=0.6u l=0.4u ng=1 m=1     $ drives RA; on-resistance << RA
+XDAN da_r a_d VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1    $ drives RA
+XCWDA da_r VSS cparasitic c=3f                                 $ wire estimate; damps the inverter's Miller kick from a_d's fast edge
+XRA da_r da_c VSS rppd w=0.5u l=40u b=0                       $ ~21 kohm (80 sq): RA*CA ~ 3 ns, p1a_lead ~ 5 ns
+XCA da_c VSS cap_cmim w=10u l=10u                             $ ~150 fF
+XSAP1 sap da_c VDD VDD sg13_hv_pmos w=0.6u l=0.4u ng=1 m=1    $ Schmitt trigger as in DL
+XSAP2 sa_q da_c sap VDD sg13_hv_pmos w=0.6u l=0.4u ng=1 m=1     $
+XSAN2 sa_q da_c san VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1    $
+XSAN1 san da_c VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1   $
+XSAPF sap sa_q VSS VDD sg13_hv_pmos w=0.6u l=0.4u ng=1 m=1      $ hysteresis feedback
+XSANF san sa_q VDD VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1     $ hysteresis feedback
+XCWSA1 sa_q VSS cparasitic c=3f                                $ wire estimates (see DL)
+XCWSA2 sap VSS cparasitic c=2f                               $
+XCWSA3 san VSS cparasitic c=2f                               $
+XBA1P sa_n sa_q VDD VDD sg13_hv_pmos w=0.6u l=0.4u ng=1 m=1   $ buffer: the gates downstream kick a strong inverter, not the trigger
+XBA1N sa_n sa_q VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1  $
+XBA2P a2 sa_n VDD VDD sg13_hv_pmos w=1.2u l=0.4u ng=1 m=1     $ drives two NANDs and the next stage
+XBA2N a2 sa_n VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1    $
+
+* Delay b by ~7 ns (DB, sets p2a_lead and the P1->P2 gap): b1 = b delayed
+XDBP db_r b VDD VDD sg13_hv_pmos w=0.6u l=0.4u ng=1 m=1       $ drives RB; on-resistance << RB
+XDBN db_r b VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1      $ drives RB
+XCWDB db_r VSS cparasitic c=3f                                 $ wire estimate; damps the inverter's Miller kick from b's edge
+XRB db_r db_c VSS rppd w=0.5u l=63u b=0                       $ ~33 kohm (126 sq): RB*CB ~ 5 ns, p2a_lead ~ 7.5 ns
+XCB db_c VSS cap_cmim w=10u l=10u                             $ ~150 fF
+XSBP1 sbp db_c VDD VDD sg13_hv_pmos w=0.6u l=0.4u ng=1 m=1    $ Schmitt trigger as in DL
+XSBP2 sb_q db_c sbp VDD sg13_hv_pmos w=0.6u l=0.4u ng=1 m=1     $
+XSBN2 sb_q db_c sbn VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1    $
+XSBN1 sbn db_c VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1   $
+XSBPF sbp sb_q VSS VDD sg13_hv_pmos w=0.6u l=0.4u ng=1 m=1      $ hysteresis feedback
+XSBNF sbn sb_q VDD VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1     $ hysteresis feedback
+XCWSB1 sb_q VSS cparasitic c=3f                                $ wire estimates (see DL)
+XCWSB2 sbp VSS cparasitic c=2f                               $
+XCWSB3 sbn VSS cparasitic c=2f                               $
+XBB1P sb_n sb_q VDD VDD sg13_hv_pmos w=0.6u l=0.4u ng=1 m=1   $ buffer: the gates downstream kick a strong inverter, not the trigger
+XBB1N sb_n sb_q VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1  $
+XBB2P b1 sb_n VDD VDD sg13_hv_pmos w=1.2u l=0.4u ng=1 m=1     $ drives two NANDs and the next stage
+XBB2N b1 sb_n VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1    $
+
+* Decode the drive nodes s = not(phase)
+* P1E: s_e = nand(a, a2): falls with a, rises with a2
 XGEPA s_e a VDD VDD sg13_hv_pmos w=0.6u l=0.4u ng=1 m=1       $ drives a small (30 fF) output stage
 XGEPB s_e a2 VDD VDD sg13_hv_pmos w=0.6u l=0.4u ng=1 m=1      $
-XGENA s_e a gen VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1      $ series pair, 2x minimum
-XGENB gen a2 VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1     $
-* P1A: s_a = nand(a1, a2)
-XGAPA s_a a1 VDD VDD sg13_hv_pmos w=0.6u l=0.4u ng=1 m=1      $ same as P1E's gate: equal delay
+XGENA s_e a2 gen VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1     $ series pair, 2x minimum; a2 (falls last) on top: gen never floats at VSS
+XGENB gen a VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1      $
+* P1A: s_a = nand(a_d, a2): falls with a_d, rises with a2
+XGAPA s_a a_d VDD VDD sg13_hv_pmos w=0.6u l=0.4u ng=1 m=1     $ same as P1E's gate: equal delay
 XGAPB s_a a2 VDD VDD sg13_hv_pmos w=0.6u l=0.4u ng=1 m=1      $
-XGANA s_a a1 gan VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1     $
-XGANB gan a2 VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1     $
+XGANA s_a a2 gan VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1     $ a2 (falls last) on top
+XGANB gan a_d VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1    $
 * P1: s_1 = not(a2)
 XG1P s_1 a2 VDD VDD sg13_hv_pmos w=1.2u l=0.4u ng=1 m=1       $ drives the 250 fF output stage
 XG1N s_1 a2 VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1      $
-* P2A: s_2a = nand(b, b1)
+* P2A: s_2a = nand(b, b1): falls with b, rises with b1
 XG2APA s_2a b VDD VDD sg13_hv_pmos w=0.8u l=0.4u ng=1 m=1     $ drives the 120 fF output stage
 XG2APB s_2a b1 VDD VDD sg13_hv_pmos w=0.8u l=0.4u ng=1 m=1    $
-XG2ANA s_2a b g2an VSS sg13_hv_nmos w=0.8u l=0.45u ng=1 m=1   $ series pair
-XG2ANB g2an b1 VSS VSS sg13_hv_nmos w=0.8u l=0.45u ng=1 m=1   $
+XG2ANA s_2a b1 g2an VSS sg13_hv_nmos w=0.8u l=0.45u ng=1 m=1  $ series pair; b1 (falls last) on top
+XG2ANB g2an b VSS VSS sg13_hv_nmos w=0.8u l=0.45u ng=1 m=1    $
 * P2: s_2 = not(b1)
 XG2P s_2 b1 VDD VDD sg13_hv_pmos w=1.2u l=0.4u ng=1 m=1       $ drives the 250 fF output stage
 XG2N s_2 b1 VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1      $
 
-* ---- EX latch: exn = nor(P2, exq), exq = nor(P1A, exn); long L sets EX a few ns behind ----
-XLXPA lxa P2 VDD VDD sg13_hv_pmos w=0.6u l=2u ng=1 m=1        $ long L: delay of EX after P2
-XLXPB exn exq lxa VDD sg13_hv_pmos w=0.6u l=2u ng=1 m=1       $
-XLXNA exn P2 VSS VSS sg13_hv_nmos w=0.3u l=2u ng=1 m=1        $
-XLXNB exn exq VSS VSS sg13_hv_nmos w=0.3u l=2u ng=1 m=1       $
-XLQPA lqa P1A VDD VDD sg13_hv_pmos w=0.6u l=2u ng=1 m=1       $ long L: delay of EX after P1A
-XLQPB exq exn lqa VDD sg13_hv_pmos w=0.6u l=2u ng=1 m=1       $
-XLQNA exq P1A VSS VSS sg13_hv_nmos w=0.3u l=2u ng=1 m=1       $
-XLQNB exq exn VSS VSS sg13_hv_nmos w=0.3u l=2u ng=1 m=1       $
-XGXP s_x exq VDD VDD sg13_hv_pmos w=1.2u l=0.4u ng=1 m=1      $ restores the latch's slow edge; drives EX stage
+* Latch EX: cross-coupled inverters exq/exn, set by the P2 pin, reset by the P1A pin (ratioed)
+XLS exn P2 VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1       $ set: overpowers XLXP (about 5x); no series stack
+XLR exq P1A VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1      $ reset: overpowers XLQP
+XLXP exn exq VDD VDD sg13_hv_pmos w=0.3u l=0.4u ng=1 m=1      $ weak: loses to XLS
+XLXN exn exq VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1     $ minimum
+XLQP exq exn VDD VDD sg13_hv_pmos w=0.3u l=0.4u ng=1 m=1      $ weak: loses to XLR
+XLQN exq exn VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1     $ minimum
+XGXP s_x exq VDD VDD sg13_hv_pmos w=1.2u l=0.4u ng=1 m=1      $ drives the EX output stage
 XGXN s_x exq VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1     $
 
-* ---- output stages: s -> TG -> t -> X ; s -> inverter -> c -> XB ; weak keeper pair t<->c ----
+* Drive the pins: s -> TG -> t -> X ; s -> inverter -> c -> XB ; weak keeper pair t<->c
 * P1E / P1EB (30 fF each)
 XOETN s_e VDD t_e VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1    $ always-on TG: matches the inverter's delay
 XOETP s_e VSS t_e VDD sg13_hv_pmos w=0.3u l=0.4u ng=1 m=1     $
