@@ -39,8 +39,8 @@ xl12 exb 0 cparasitic c=150f
 + v(xdut.t_a) v(xdut.c_a) v(xdut.t_1) v(xdut.c_1) v(xdut.t_2) v(xdut.c_2) v(xdut.t_2a)
 + v(xdut.c_2a) v(xdut.t_x) v(xdut.c_x) v(xdut.sl_q) v(xdut.sl_n) v(xdut.sa_q) v(xdut.sa_n)
 + v(xdut.sb_q) v(xdut.sb_n)
-* chgtol: let the step control see the few-fF nodes of the Schmitt triggers; at its default
-* (1e-14 C) 5 ns steps ran into their switching and the run stopped ('timestep too small')
+* chgtol: let the step control see the 5 fF capacitors on the cell's Schmitt-trigger nodes; at its
+* default (1e-14 C) 5 ns steps ran into their switching and the run stopped ('timestep too small')
 .options method=gear reltol=1e-4 chgtol=1e-16
 
 .control

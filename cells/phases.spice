@@ -37,7 +37,7 @@ XCWN2 n2s VSS cparasitic c=3f                                  $ wire estimate; 
 
 * Delay the fall of a by ~0.2 us (DL, sets p1e_lead): a low -> xl charges through RL
 XDLP xr a VDD VDD sg13_hv_pmos w=0.6u l=0.4u ng=1 m=1         $ switch: on-resistance << RL
-XRL xr xl VSS rppd w=0.5u l=365u b=0                          $ ~190 kohm (730 sq): RL*CL ~ 0.19 us, p1e_lead ~ 0.2 us
+XRL xr xl VSS rppd w=0.5u l=390u b=0                          $ ~203 kohm (780 sq): RL*CL ~ 0.2 us; p1e_lead >= 0.15 us at fast-cold
 XCL xl VSS cap_cmim w=26u l=26u                               $ ~1.0 pF: 1.7 uA average at 500 kHz
 XDLN xl a VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1 m=1          $ wide: resets CL in ~2 ns when a rises (P2->P1 gap)
 * Read xl (Schmitt trigger, thresholds ~0.6 / 0.4 VDD), buffer: a_d = a, fall delayed
@@ -47,9 +47,9 @@ XSLN2 sl_q xl sln VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1     $ input stack
 XSLN1 sln xl VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1     $ input stack; equal to XSLNF: high threshold ~0.6 VDD
 XSLPF slp sl_q VSS VDD sg13_hv_pmos w=0.6u l=0.4u ng=1 m=1     $ hysteresis feedback
 XSLNF sln sl_q VDD VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1    $ hysteresis feedback
-XCWSL1 sl_q VSS cparasitic c=3f                               $ wire estimates; as C elements they also let the
-XCWSL2 slp VSS cparasitic c=2f                               $ simulator's step control follow the trigger's
-XCWSL3 sln VSS cparasitic c=2f                               $ snap (the MOS models' charges do not)
+XCWSL1 sl_q VSS cparasitic c=5f                             $ 5 fF on each trigger node (wire, plus a MOS cap in layout):
+XCWSL2 slp VSS cparasitic c=5f                              $ as C elements they let the step control follow the snap
+XCWSL3 sln VSS cparasitic c=5f                              $ (with 2-3 fF the fast-cold run stopped there)
 XBL1P sl_n sl_q VDD VDD sg13_hv_pmos w=0.6u l=0.4u ng=1 m=1   $ buffer: the gates downstream kick a strong inverter, not the trigger
 XBL1N sl_n sl_q VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1  $
 XBL2P a_d sl_n VDD VDD sg13_hv_pmos w=1.2u l=0.4u ng=1 m=1    $ drives two NANDs and the next stage
@@ -67,9 +67,9 @@ XSAN2 sa_q da_c san VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1    $
 XSAN1 san da_c VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1   $
 XSAPF sap sa_q VSS VDD sg13_hv_pmos w=0.6u l=0.4u ng=1 m=1      $ hysteresis feedback
 XSANF san sa_q VDD VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1     $ hysteresis feedback
-XCWSA1 sa_q VSS cparasitic c=3f                                $ wire estimates (see DL)
-XCWSA2 sap VSS cparasitic c=2f                               $
-XCWSA3 san VSS cparasitic c=2f                               $
+XCWSA1 sa_q VSS cparasitic c=5f                                $ 5 fF, as in DL
+XCWSA2 sap VSS cparasitic c=5f                               $
+XCWSA3 san VSS cparasitic c=5f                               $
 XBA1P sa_n sa_q VDD VDD sg13_hv_pmos w=0.6u l=0.4u ng=1 m=1   $ buffer: the gates downstream kick a strong inverter, not the trigger
 XBA1N sa_n sa_q VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1  $
 XBA2P a2 sa_n VDD VDD sg13_hv_pmos w=1.2u l=0.4u ng=1 m=1     $ drives two NANDs and the next stage
@@ -87,9 +87,9 @@ XSBN2 sb_q db_c sbn VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1    $
 XSBN1 sbn db_c VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1   $
 XSBPF sbp sb_q VSS VDD sg13_hv_pmos w=0.6u l=0.4u ng=1 m=1      $ hysteresis feedback
 XSBNF sbn sb_q VDD VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1     $ hysteresis feedback
-XCWSB1 sb_q VSS cparasitic c=3f                                $ wire estimates (see DL)
-XCWSB2 sbp VSS cparasitic c=2f                               $
-XCWSB3 sbn VSS cparasitic c=2f                               $
+XCWSB1 sb_q VSS cparasitic c=5f                                $ 5 fF, as in DL
+XCWSB2 sbp VSS cparasitic c=5f                               $
+XCWSB3 sbn VSS cparasitic c=5f                               $
 XBB1P sb_n sb_q VDD VDD sg13_hv_pmos w=0.6u l=0.4u ng=1 m=1   $ buffer: the gates downstream kick a strong inverter, not the trigger
 XBB1N sb_n sb_q VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1  $
 XBB2P b1 sb_n VDD VDD sg13_hv_pmos w=1.2u l=0.4u ng=1 m=1     $ drives two NANDs and the next stage
