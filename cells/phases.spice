@@ -6,9 +6,9 @@
 * End of P2: P2A falls with CLK; P2 falls after DB; the P1 family rises together once the P2
 * pin is down (DL is fast on that edge: its cap is reset by a wide NMOS).
 * Every delay is an rppd resistor charging a cap_cmim, read by a Schmitt trigger: delays follow
-* R*C (+-10% each at the corners), not the MOS, and no long-L gate meets a fast edge (R10).
-* Output pairs X/XB: node s (= not X) drives X through an always-on transmission gate and XB
-* through an inverter; a weak cross-coupled pair on the inner nodes aligns their crossings.
+* R*C (+-10% each at the corners), and no long-L gate meets a fast edge (R10). In the NAND stacks
+* the input that switches last sits next to the output, so no inner node is left floating at a rail.
+* Output pairs X/XB: s (= not X) drives X through an always-on TG and XB through an inverter.
 
 .subckt phases VDD VSS CLK P1E P1EB P1A P1AB P1 P1B P2 P2B P2A P2AB EX EXB
 
@@ -119,7 +119,7 @@ XG2P s_2 b1 VDD VDD sg13_hv_pmos w=1.2u l=0.4u ng=1 m=1       $ drives the 250 f
 XG2N s_2 b1 VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1      $
 
 * Latch EX: cross-coupled inverters exq/exn, set by the P2 pin, reset by the P1A pin (ratioed)
-XLS exn P2 VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1       $ set: overpowers XLXP (about 5x); no series stack
+XLS exn P2 VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1       $ set: 2x wider NMOS against a minimum PMOS; no stack
 XLR exq P1A VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1      $ reset: overpowers XLQP
 XLXP exn exq VDD VDD sg13_hv_pmos w=0.3u l=0.4u ng=1 m=1      $ weak: loses to XLS
 XLXN exn exq VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1     $ minimum
@@ -134,7 +134,7 @@ XOETN s_e VDD t_e VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1    $ always-on TG: ma
 XOETP s_e VSS t_e VDD sg13_hv_pmos w=0.3u l=0.4u ng=1 m=1     $
 XOECP c_e s_e VDD VDD sg13_hv_pmos w=0.6u l=0.4u ng=1 m=1     $ complement-side inverter
 XOECN c_e s_e VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1    $
-XOEK1P c_e t_e VDD VDD sg13_hv_pmos w=0.3u l=0.4u ng=1 m=1    $ weak keeper: aligns t and c crossings
+XOEK1P c_e t_e VDD VDD sg13_hv_pmos w=0.3u l=0.4u ng=1 m=1    $ weak keeper pair on t/c: aligns their crossings
 XOEK1N c_e t_e VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1   $
 XOEK2P t_e c_e VDD VDD sg13_hv_pmos w=0.3u l=0.4u ng=1 m=1    $
 XOEK2N t_e c_e VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1   $
