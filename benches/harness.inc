@@ -14,6 +14,7 @@
 Vdd vdd0 0 PWL(0 0 2u {vdd})
 Vrip vdd0r vdd0 SIN(0 0 500k 4u 0 0)
 Rpkg vdd0r vdd1 {rpkg}
+Cpkg vdd1 0 1p
 Lpkg vdd1 vdd {lpkg}
 
 * Clock: 50 ohm source, 5 ns edges, first rise at 4 us
