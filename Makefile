@@ -6,7 +6,7 @@ BENCH  ?= channel
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: demo check test signoff sim table pending crossings supplytone clean
+.PHONY: demo check test signoff sim table pending crossings powerup supplytone clean
 
 ## demo: the whole channel at typical (channel bench), printing its figures
 demo:
@@ -36,6 +36,10 @@ CROSSINGS ?= slow_hot,fast_hot_low,fast_cold_high,slow_passives_fast,fast_passiv
 crossings:
 	signoff sim benches/sweeps.toml phases startup loop --corner $(CROSSINGS) --out build/crossings/blocks
 	signoff sim benches/sweeps.toml channel --corner slow_hot,fast_hot_low --out build/crossings/channel
+
+## powerup: the whole channel from a bare supply ramp, 60 cycles, at every corner (about 10 min)
+powerup:
+	signoff sim benches/sweeps.toml powerup --corner tt,slow,fast --out build/powerup
 
 ## supplytone: the 100 Hz tone that 1 mV of supply ripple at 500.1 kHz leaves, at typical (about 10 min)
 supplytone:

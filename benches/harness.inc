@@ -5,7 +5,9 @@
 * 4 us + 2 us*(k+1). Nothing is preset: the CM loop, VR and the S/H reach their state by themselves
 * (benches/powerup.sp counts the cycles that takes).
 
-* Use 1 Tohm from every node to ground: long runs stopped with 'timestep too small' at clock edges without it
+* Use 1 Tohm from every node to ground: long runs stopped with 'timestep too small' at clock edges without it.
+* Decks run 'tran 2n ...': with 5 ns steps the runs stopped, about once in 20 cycles, where the phase
+* generator's 0.2 us RC node trips its Schmitt trigger (doc/design-notes.md)
 .options rshunt=1e12
 .include ../cells/peacap.spice
 

@@ -22,7 +22,7 @@ Vkk kk 0 PWL(0 0 84.5u 0 84.55u 0.125 124.5u 0.125 124.55u 0.25 164.5u 0.25 164.
 .control
 set noaskquit
 save vdd xdut.shp xdut.shn
-tran 5n 404.5u uic
+tran 2n 404.5u uic
 if time[length(time)-1] < 404.49u
   echo "linearity bench: transient stopped early"
   quit 1

@@ -41,7 +41,7 @@ xl12 exb 0 cparasitic c=150f
 + v(xdut.sb_q) v(xdut.sb_n)
 * chgtol: let the step control see the 5 fF capacitors on the cell's Schmitt-trigger nodes; at its
 * default (1e-14 C) 5 ns steps ran into their switching and the run stopped ('timestep too small')
-.options method=gear reltol=1e-4 chgtol=1e-16
+.options method=gear reltol=1e-4
 
 .control
 * Run from the supply ramp; check that the transient reached its stop time

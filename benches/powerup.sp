@@ -13,7 +13,7 @@ C2 exn sns {5p-dc}
 .control
 set noaskquit
 save vdd xdut.shp xdut.shn xdut.aop xdut.aon xdut.vr xdut.p2a
-tran 5n 124.5u uic
+tran 2n 124.5u uic
 
 * Check that the run reached its end
 if time[length(time)-1] < 124.49u

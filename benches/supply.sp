@@ -9,7 +9,7 @@ C2 exn sns {5p-dc}
 .control
 set noaskquit
 save i(lpkg)
-tran 5n 36u uic
+tran 2n 36u uic
 if time[length(time)-1] < 35.99u
   echo "supply bench: transient stopped early"
   quit 1

@@ -47,9 +47,9 @@ XSLN2 sl_q xl sln VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1     $ input stack
 XSLN1 sln xl VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1     $ input stack; equal to XSLNF: high threshold ~0.6 VDD
 XSLPF slp sl_q VSS VDD sg13_hv_pmos w=0.6u l=0.4u ng=1 m=1     $ hysteresis feedback
 XSLNF sln sl_q VDD VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1    $ hysteresis feedback
-XCWSL1 sl_q VSS cparasitic c=5f                             $ 5 fF on each trigger node (wire, plus a MOS cap in layout):
-XCWSL2 slp VSS cparasitic c=5f                              $ as C elements they let the step control follow the snap
-XCWSL3 sln VSS cparasitic c=5f                              $ (with 2-3 fF the fast-cold run stopped there)
+XCWSL1 sl_q VSS cap_cmim w=4.5u l=4.5u                             $ 33 fF on each trigger node: as capacitor elements they let
+XCWSL2 slp VSS cap_cmim w=4.5u l=4.5u                              $ the step control follow the snap (with 2-5 fF of wire the
+XCWSL3 sln VSS cap_cmim w=4.5u l=4.5u                              $ runs stopped there without chgtol=1e-16)
 XBL1P sl_n sl_q VDD VDD sg13_hv_pmos w=0.6u l=0.4u ng=1 m=1   $ buffer: the gates downstream kick a strong inverter, not the trigger
 XBL1N sl_n sl_q VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1  $
 XBL2P a_d sl_n VDD VDD sg13_hv_pmos w=1.2u l=0.4u ng=1 m=1    $ drives two NANDs and the next stage
@@ -67,9 +67,9 @@ XSAN2 sa_q da_c san VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1    $
 XSAN1 san da_c VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1   $
 XSAPF sap sa_q VSS VDD sg13_hv_pmos w=0.6u l=0.4u ng=1 m=1      $ hysteresis feedback
 XSANF san sa_q VDD VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1     $ hysteresis feedback
-XCWSA1 sa_q VSS cparasitic c=5f                                $ 5 fF, as in DL
-XCWSA2 sap VSS cparasitic c=5f                               $
-XCWSA3 san VSS cparasitic c=5f                               $
+XCWSA1 sa_q VSS cap_cmim w=4.5u l=4.5u                                $ as in DL
+XCWSA2 sap VSS cap_cmim w=4.5u l=4.5u                               $
+XCWSA3 san VSS cap_cmim w=4.5u l=4.5u                               $
 XBA1P sa_n sa_q VDD VDD sg13_hv_pmos w=0.6u l=0.4u ng=1 m=1   $ buffer: the gates downstream kick a strong inverter, not the trigger
 XBA1N sa_n sa_q VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1  $
 XBA2P a2 sa_n VDD VDD sg13_hv_pmos w=1.2u l=0.4u ng=1 m=1     $ drives two NANDs and the next stage
@@ -87,9 +87,9 @@ XSBN2 sb_q db_c sbn VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1    $
 XSBN1 sbn db_c VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1   $
 XSBPF sbp sb_q VSS VDD sg13_hv_pmos w=0.6u l=0.4u ng=1 m=1      $ hysteresis feedback
 XSBNF sbn sb_q VDD VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1     $ hysteresis feedback
-XCWSB1 sb_q VSS cparasitic c=5f                                $ 5 fF, as in DL
-XCWSB2 sbp VSS cparasitic c=5f                               $
-XCWSB3 sbn VSS cparasitic c=5f                               $
+XCWSB1 sb_q VSS cap_cmim w=4.5u l=4.5u                                $ as in DL
+XCWSB2 sbp VSS cap_cmim w=4.5u l=4.5u                               $
+XCWSB3 sbn VSS cap_cmim w=4.5u l=4.5u                               $
 XBB1P sb_n sb_q VDD VDD sg13_hv_pmos w=0.6u l=0.4u ng=1 m=1   $ buffer: the gates downstream kick a strong inverter, not the trigger
 XBB1N sb_n sb_q VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1  $
 XBB2P b1 sb_n VDD VDD sg13_hv_pmos w=1.2u l=0.4u ng=1 m=1     $ drives two NANDs and the next stage

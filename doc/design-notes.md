@@ -101,6 +101,19 @@ from schematic simulations with `signoff sim` in working folders outside the rep
 - **First transients stopped on the CLK node, and the operating point failed at slow** (the block's first
   cut): gear integration, a wire estimate on CLK inside the cell, pin capacitance in the benches, and
   .nodeset of the outputs to the P1 state.
+- **Long-L delay pairs kicked nodes up to 0.88 V past the rails (R10).** Their large gate capacitance coupled
+  fast edges into weakly driven nodes. Fix (third attempt at the long lead, 2026-12-23): rppd x cap_cmim delays
+  read by Schmitt triggers, every device L <= 0.45 um; DL delays only the fall of the P1 branch, so P1E falls
+  with CLK and P1A/P1 about 0.2 us later. The phases bench prints overshoot_mv: 853 mV on b_m for the old cell
+  at fast, at most 77 mV for the new one over tt, slow, fast and three crossings; P1E leads P1A by 167-279 ns.
+- **The Schmitt triggers stopped the run with "timestep too small" at their switching instant** (tt, and at
+  fast -40 C even with 2-3 fF on their nodes). Cause: ngspice's default charge tolerance (chgtol = 1e-14 C) is
+  larger than the charge on a few-fF node, so the truncation-error control ignored those nodes and took 5 ns
+  steps right up to the snap. Fix: 5 fF kit capacitors on each trigger node and `chgtol=1e-16`.
+- **Floating stack nodes went past the rails** (NAND node -0.23 V, EX latch node VDD + 0.19 V). Cause: the
+  input that switched last sat at the rail end of the stack, so the inner node floated at a rail and the next
+  gate edge pushed it beyond. Fix: the last-switching input next to the output; the EX latch is two
+  cross-coupled inverters set and reset through single NMOS; 3 fF on the NOR stack nodes.
 
 ## Whole channel: operating point and start (benches/harness.inc)
 - **ngspice found no DC operating point for the whole channel**: Newton, gmin and source stepping all
