@@ -1,7 +1,8 @@
 # Design notes: failures met, their causes and fixes
 
 Each entry names the block, what failed (with the run that showed it), the cause and the fix. Figures are
-from schematic simulations with `signoff sim` in working folders outside the repository, on 2026-12-22.
+from schematic simulations with `signoff sim` in working folders outside the repository, on 2026-12-22 and
+2026-12-23.
 
 ## Op-amp (cells/opamp.spice)
 - **Too little gain.** First cut (input 160u/1u at 40 uA, NMOS cascodes L = 0.5u, sinks L = 2u): open-loop
@@ -61,6 +62,17 @@ from schematic simulations with `signoff sim` in working folders outside the rep
   needs Ti = -i(V)/(1 + i(V)). A toy loop with finite input impedance (gm*(Za||Zb) known exactly) read
   |T| = 96 at -180 deg instead of 33 at 0 deg with the wrong sign, and matched at every frequency with the
   right one. Fixed before any margin was recorded.
+- **Margins read 408 deg**: ngspice's continuous phase started a turn higher for the sensor-open P1 loop;
+  the bench now wraps every phase into (-360, 0] before adding 180 deg.
+- **Saturation margin without device parameters** (R13). A plain signoff run renumbers devices, so @-device
+  values cannot be read. 2*Id/gm from a replica overstated the kit model's vdss by 75 mV on the sinks and
+  250 mV on the top sources (it leaves out the slope factor n). Fix: vdsat ~ 2*Id/gms + kT/q, gms measured on a
+  replica by stepping its source +-1 mV: within -1 to +15 mV of vdss on sinks and cascodes (top sources 50 mV
+  conservative), checked in a --schematic run at fast.
+- **A guard that never fired.** In an ngspice `if`, `<` is read as a redirection; `lt`/`gt` work.
+- **Control-script pitfalls** (ngspice 45): a string compared with `=` in `if` is read as a vector, and a
+  vector made in one analysis's plot is gone once the next analysis runs; the benches loop over numbers and
+  keep results as strings (`set x = "$&y"`).
 
 ## Bias (cells/bias.spice)
 - **Output current spread over corners.** First cut: -24 % / +40 % at slow / fast. Cause: rppd moves +-9 %
@@ -115,42 +127,29 @@ from schematic simulations with `signoff sim` in working folders outside the rep
   gate edge pushed it beyond. Fix: the last-switching input next to the output; the EX latch is two
   cross-coupled inverters set and reset through single NMOS; 3 fF on the NOR stack nodes.
 
-## Whole channel: operating point and start (benches/harness.inc)
-- **ngspice found no DC operating point for the whole channel**: Newton, gmin and source stepping all
-  fail once the phase generator (cross-coupled gates, which alone need source stepping) sits beside the
-  rest (which alone fails source stepping). An .ic on the S/H hold nodes also stopped it. Fix: the
-  transient benches take their operating point from a 10 us transient with the sources held (optran),
-  with bench-only start conductances that fade out before the first sample (see the harness).
-- **Full scale read with a -0.77 mV CM error and a 0.3 mV unsettled S/H** after 20 cycles: the CM loop
-  (Castello refresh plus integrator) was still converging (poles near z = 0.8). Cause: the CM control gates
-  (2 x 100 um^2) loaded VCTL, so the Castello refresh corrected only ~0.4 of its error per cycle. Fix: CM
-  control devices 12.5u/2u (2 x 25 um^2) and Castello Cs = 800 fF; still 0.3 mV over the last two of 20
-  cycles, so the benches now run 30 cycles before the first reading.
-
-
-## Loop bench (benches/loop.sp)
-- **Margins read 408 deg**: ngspice's continuous phase started a turn higher for the sensor-open P1 loop;
-  the bench now wraps every phase into (-360, 0] before adding 180 deg.
-- **Saturation margin without device parameters** (R13). A plain signoff run renumbers devices, so @-device
-  values cannot be read. 2*Id/gm from a replica overstated the kit model's vdss by 75 mV on the sinks and
-  250 mV on the top sources (it leaves out the slope factor n). Fix: vdsat ~ 2*Id/gms + kT/q, gms measured on a
-  replica by stepping its source +-1 mV: within -1 to +15 mV of vdss on sinks and cascodes (top sources 50 mV
-  conservative), checked in a --schematic run at fast.
-- **A guard that never fired.** In an ngspice `if`, `<` is read as a redirection; `lt`/`gt` work.
-- **Control-script pitfalls** (ngspice 45): a string compared with `=` in `if` is read as a vector, and a
-  vector made in one analysis's plot is gone once the next analysis runs; the benches loop over numbers and
-  keep results as strings (`set x = "$&y"`).
-
-## Transient benches at the slow and fast corners (open)
-- **No operating point at slow and fast.** The transient operating point (optran) that works at tt stops
-  at its first time point at the slow and fast corners ("trouble with node xdut.xbias.vn" or "clk"),
-  with 1 and 2 ns steps, with Newton, gmin and source stepping allowed first, and with a 10 us supply
-  ramp (2026-12-22, channel bench). The AC benches (loop, noise) and the block benches (phases, startup)
-  run at every corner. Next attempts: a complete .nodeset of the phase generator and the bias from the
-  typical solution, or a supply-ramp start with the presets applied after the ramp.
-- **Long transients stopped at clock edges** ("timestep too small", trouble with node clk) in about 40 % of
-  the 30-cycle runs (8 of 20 offset samples in the first CI run). With 1 Tohm from every node to ground
-  (.options rshunt) the channel bench at tt ran clean.
+## Whole channel: start and solver (benches/harness.inc)
+- **ngspice found no DC operating point for the whole channel** (first cut): Newton, gmin and source
+  stepping all fail once the phase generator sits beside the rest. The first cut took its start from optran
+  with bench-only start conductances into the CM integrator, the Castello node and the S/H; optran failed
+  at slow and fast, and no run showed that the channel reaches its state by itself (R11). Fix (2026-12-23):
+  every transient bench starts with `tran ... uic` from a 2 us ramp of VDD and VCM, with nothing preset; the
+  clock starts at 4 us in P1. The CM servo then takes the longest: about 30 cycles to bring the output CM
+  within 1 mV of VR at fast (benches/powerup.sp), so the benches read at cycle 40.
+- **Slow CM settling** (first cut): the CM control gates (2 x 100 um^2) loaded VCTL, so the Castello refresh
+  corrected only ~0.4 of its error per cycle. Fix: CM control devices 12.5u/2u and Castello Cs = 800 fF.
+  The two cascaded discrete loops still settle at about 0.75 per cycle.
+- **Long transients stopped with "timestep too small"** (ngspice names node clk, vdd1 or another bystander).
+  With the old phase generator the stops fell at its long-L delay pairs (R10). With the RC-and-Schmitt
+  generator they fell exactly where the 0.2 us RC node (DL) trips its Schmitt trigger, about once in
+  20 cycles, at every corner: the step control takes 5 ns steps up to the trip and then cannot follow
+  the snap. Runs that ended the same way (tt, 40 us): gear or trap, itl4 = 100, gmin = 1e-10, the package
+  inductor replaced by a resistor, the on-chip MOS decoupling split or removed (that only moved the stop),
+  33 fF kit capacitors on the trigger nodes, chgtol = 1e-16 (which also took every transistor's internal
+  nodes into the step control: 11 s a cycle). What ran 30 cycles clean at tt with both decoupling choices:
+  a 2 ns step limit (`tran 2n ...`), at about 8.5 s a cycle. All transient benches use it.
+- **Package and decoupling** (R14). The benches feed VDD through 0.5 ohm and 2 nH with 1 pF at the package
+  pin; the channel carries 100 pF of thick-oxide NMOS decoupling (XDEC). A 45 pF cap_cmim decoupling in its
+  place ran 1.2x slower at 2 ns steps (a less damped LC ring after each driver edge).
 
 ## Noise estimate (peacap/noise.py)
 - **A bench artefact counted as follower noise** (R12). 9.1 of 14.1 aF at tt was "followers and filter".
