@@ -1,16 +1,12 @@
-* Peacap phase generator
-*
-* CLK high = P1 family (P1E, P1A, P1), CLK low = P2 family (P2, P2A); EX high in P2.
-* End of P1: P1E falls with CLK; P1A falls after the long delay DL (~0.2 us: the P1 loop settles
-* after P1E opens); P1 falls after DA; P2 and P2A rise after DB once the P1 pin is down.
-* End of P2: P2A falls with CLK; P2 falls after DB; the P1 family rises together once the P2
-* pin is down (DL is fast on that edge: its cap is reset by a wide NMOS).
-* Every delay is an rppd resistor charging a cap_cmim, read by a Schmitt trigger: delays follow
-* R*C (+-10% each at the corners), and no long-L gate meets a fast edge (R10). In the NAND stacks
-* the input that switches last sits next to the output, so no inner node is left floating at a rail.
-* Output pairs X/XB: s (= not X) drives X through an always-on TG and XB through an inverter.
+* Non-overlapping phase generator
 
 .subckt phases VDD VSS CLK P1E P1EB P1A P1AB P1 P1B P2 P2B P2A P2AB EX EXB
+* End of P1: P1E falls with CLK, P1A after DL (~0.2 us, so the P1 loop settles after in+ is sampled),
+* P1 after DA, then P2 and P2A after DB once the P1 pin is down. End of P2: P2A falls with CLK, P2 after
+* DB, and the P1 family rises together once the P2 pin is down (DL's capacitor is reset by a wide NMOS).
+* Each delay is an rppd resistor charging a cap_cmim, read by a Schmitt trigger, so no long-L gate meets a
+* fast edge (R10). In the NAND stacks the input that switches last sits next to the output, so no inner
+* node is left floating at a rail.
 
 * Buffer the clock
 XMI1P ck_b CLK VDD VDD sg13_hv_pmos w=1.2u l=0.4u ng=1 m=1    $ small: 5 ns input edges, limits shoot-through
