@@ -39,13 +39,13 @@ xl12 exb 0 cparasitic c=150f
 + v(xdut.t_a) v(xdut.c_a) v(xdut.t_1) v(xdut.c_1) v(xdut.t_2) v(xdut.c_2) v(xdut.t_2a)
 + v(xdut.c_2a) v(xdut.t_x) v(xdut.c_x) v(xdut.sl_q) v(xdut.sl_n) v(xdut.sa_q) v(xdut.sa_n)
 + v(xdut.sb_q) v(xdut.sb_n)
-* chgtol: let the step control see the 5 fF capacitors on the cell's Schmitt-trigger nodes; at its
-* default (1e-14 C) 5 ns steps ran into their switching and the run stopped ('timestep too small')
+* Limit the step to 2 ns, as the channel's benches do: with 5 ns steps the run stopped ('timestep too
+* small') where DL's RC node trips its Schmitt trigger (fast and cold, 3.6 V, -40 C)
 .options method=gear reltol=1e-4
 
 .control
 * Run from the supply ramp; check that the transient reached its stop time
-tran 0.5n 48.2u 0 5n uic
+tran 0.5n 48.2u 0 2n uic
 if time[length(time)-1] < 48.19u
   echo "phases bench: transient stopped early"
   quit 1
