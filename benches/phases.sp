@@ -38,7 +38,7 @@ xl12 exb 0 cparasitic c=150f
 + v(xdut.exn) v(xdut.exq) v(xdut.s_x) v(xdut.t_e) v(xdut.c_e)
 + v(xdut.t_a) v(xdut.c_a) v(xdut.t_1) v(xdut.c_1) v(xdut.t_2) v(xdut.c_2) v(xdut.t_2a)
 + v(xdut.c_2a) v(xdut.t_x) v(xdut.c_x) v(xdut.sl_q) v(xdut.sl_n) v(xdut.sa_q) v(xdut.sa_n)
-+ v(xdut.sb_q) v(xdut.sb_n)
++ v(xdut.sb_q) v(xdut.sb_n) v(xdut.xq1) v(xdut.xq2)
 * Limit the step to 2 ns, as the channel's benches do: with 5 ns steps the run stopped ('timestep too
 * small') where DL's RC node trips its Schmitt trigger (fast and cold, 3.6 V, -40 C)
 .options method=gear reltol=1e-4
@@ -152,7 +152,7 @@ set cellnodes = ( xdut.ck_b xdut.ck xdut.n1s xdut.a xdut.n2s xdut.b xdut.xr xdut
 + xdut.sbn xdut.b1 xdut.s_e xdut.gen xdut.s_a xdut.gan xdut.s_1 xdut.s_2a xdut.g2an xdut.s_2
 + xdut.exn xdut.exq xdut.s_x xdut.t_e xdut.c_e xdut.t_a xdut.c_a xdut.t_1
 + xdut.c_1 xdut.t_2 xdut.c_2 xdut.t_2a xdut.c_2a xdut.t_x xdut.c_x clk p1e p1eb p1a p1ab p1 p1b
-+ p2 p2b p2a p2ab ex exb xdut.sl_q xdut.sl_n xdut.sa_q xdut.sa_n xdut.sb_q xdut.sb_n )
++ p2 p2b p2a p2ab ex exb xdut.sl_q xdut.sl_n xdut.sa_q xdut.sa_n xdut.sb_q xdut.sb_n xdut.xq1 xdut.xq2 )
 let tw = time ge 8u
 let nnodes = 0
 let ovmax = 0

@@ -36,11 +36,21 @@ XDLP xr a VDD VDD sg13_hv_pmos w=0.6u l=0.4u ng=1 m=1         $ switch: on-resis
 XRL xr xl VSS rppd w=0.5u l=390u b=0                          $ ~203 kohm (780 sq): RL*CL ~ 0.2 us; p1e_lead >= 0.15 us at fast-cold
 XCL xl VSS cap_cmim w=26u l=26u                               $ ~1.0 pF: 1.7 uA average at 500 kHz
 XDLN xl a VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1 m=1          $ wide: resets CL in ~2 ns when a rises (P2->P1 gap)
-* Read xl (Schmitt trigger, thresholds ~0.6 / 0.4 VDD), buffer: a_d = a, fall delayed
-XSLP1 slp xl VDD VDD sg13_hv_pmos w=0.6u l=0.4u ng=1 m=1      $ input stack; equal to XSLPF: low threshold ~0.4 VDD
-XSLP2 sl_q xl slp VDD sg13_hv_pmos w=0.6u l=0.4u ng=1 m=1      $ input stack
-XSLN2 sl_q xl sln VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1     $ input stack
-XSLN1 sln xl VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1     $ input stack; equal to XSLNF: high threshold ~0.6 VDD
+* Sharpen xl with two inverters first: a Schmitt trigger read the 0.2 us RC node directly and the
+* simulator stopped at its trip about once in 20-100 cycles ('timestep too small'); fed from xq2 it ran
+* 200 cycles clean at fast and cold with 5 ns steps (doc/design-notes.md)
+XIA1P xq1 xl VDD VDD sg13_hv_pmos w=0.6u l=0.4u ng=1 m=1      $ first inverter: the only gate that sees the slow node
+XIA1N xq1 xl VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1     $
+XIA2P xq2 xq1 VDD VDD sg13_hv_pmos w=0.6u l=0.4u ng=1 m=1     $ second inverter: a few-ns edge into the trigger
+XIA2N xq2 xq1 VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1    $
+XCQ1 xq1 VSS cap_cmim w=4.5u l=4.5u                           $ 33 fF: in the step control while xq1 slews
+XCQ2 xq2 VSS cap_cmim w=4.5u l=4.5u                           $ 33 fF
+
+* Read xq2 (Schmitt trigger, thresholds ~0.6 / 0.4 VDD), buffer: a_d = a, fall delayed
+XSLP1 slp xq2 VDD VDD sg13_hv_pmos w=0.6u l=0.4u ng=1 m=1      $ input stack; equal to XSLPF: low threshold ~0.4 VDD
+XSLP2 sl_q xq2 slp VDD sg13_hv_pmos w=0.6u l=0.4u ng=1 m=1      $ input stack
+XSLN2 sl_q xq2 sln VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1     $ input stack
+XSLN1 sln xq2 VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1     $ input stack; equal to XSLNF: high threshold ~0.6 VDD
 XSLPF slp sl_q VSS VDD sg13_hv_pmos w=0.6u l=0.4u ng=1 m=1     $ hysteresis feedback
 XSLNF sln sl_q VDD VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1    $ hysteresis feedback
 XCWSL1 sl_q VSS cap_cmim w=4.5u l=4.5u                             $ 33 fF on each trigger node: as capacitor elements they let
