@@ -33,8 +33,8 @@ XCWN2 n2s VSS cparasitic c=3f                                  $ wire estimate; 
 
 * Delay the fall of a by ~0.2 us (DL, sets p1e_lead): a low -> xl charges through RL
 XDLP xr a VDD VDD sg13_hv_pmos w=0.6u l=0.4u ng=1 m=1         $ switch: on-resistance << RL
-XRL xr xl VSS rppd w=0.5u l=390u b=0                          $ ~203 kohm (780 sq): RL*CL ~ 0.2 us; p1e_lead >= 0.15 us at fast-cold
-XCL xl VSS cap_cmim w=26u l=26u                               $ ~1.0 pF: 1.7 uA average at 500 kHz
+XRL xr xl VSS rppd w=0.5u l=390u b=0                          $ ~203 kohm (780 sq): with CL, p1e_lead >= 0.15 us at fast and cold
+XCL xl VSS cap_cmim w=32u l=32u                               $ ~1.5 pF: the inverter trips near VDD/2, so RL*CL ~ 0.3 us; 2.6 uA average
 XDLN xl a VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1 m=1          $ wide: resets CL in ~2 ns when a rises (P2->P1 gap)
 * Sharpen xl with two inverters first: a Schmitt trigger read the 0.2 us RC node directly and the
 * simulator stopped at its trip about once in 20-100 cycles ('timestep too small'); fed from xq2 it ran

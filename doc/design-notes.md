@@ -145,8 +145,12 @@ from schematic simulations with `signoff sim` in working folders outside the rep
   the snap. Runs that ended the same way (tt, 40 us): gear or trap, itl4 = 100, gmin = 1e-10, the package
   inductor replaced by a resistor, the on-chip MOS decoupling split or removed (that only moved the stop),
   33 fF kit capacitors on the trigger nodes, chgtol = 1e-16 (which also took every transistor's internal
-  nodes into the step control: 11 s a cycle). What ran 30 cycles clean at tt with both decoupling choices:
-  a 2 ns step limit (`tran 2n ...`), at about 8.5 s a cycle. All transient benches use it.
+  nodes into the step control: 11 s a cycle). A 2 ns step limit (`tran 2n ...`, about 8.5 s a cycle) ran
+  30 cycles clean at tt, but the linearity run at fast still stopped at a trip after 120 cycles.
+  Fix: two plain inverters sharpen the RC node before the Schmitt trigger reads it, so the trigger sees a
+  few-ns edge as DA's and DB's do (they never stopped). The phase generator alone at fast and cold,
+  which with the trigger on the RC node stopped in cycle 20 at 5 ns steps, then ran 200 cycles clean
+  (so did a variant with a plain inverter in place of the trigger).
 - **Package and decoupling** (R14). The benches feed VDD through 0.5 ohm and 2 nH with 1 pF at the package
   pin; the channel carries 100 pF of thick-oxide NMOS decoupling (XDEC). A 45 pF cap_cmim decoupling in its
   place ran 1.2x slower at 2 ns steps (a less damped LC ring after each driver edge).
