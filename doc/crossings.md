@@ -20,19 +20,21 @@ bench's figures are in degrees, the 1 kHz loop gain in dB, the worst saturation 
 
 | crossing | min_gap_ns | p1e_lead_ns | overshoot_mv | startup settle_us | pm_dm_p1 | pm_dm_p2 | pm_cm_p1 | pm_cm_p2 | pm_vref | t1k mid / lo / hi | worst saturation margin |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| slow_hot | 13.83 | 290.0 | 59.1 | 0 | 64.33 | 90.49 | 81.12 | 93.69 | 87.94 | 55.7 / 54.8 / 54.6 | 90.5 (MN3, hi) |
-| fast_hot_low | 9.10 | 187.5 | 54.4 | 0 | 60.36 | 89.40 | 76.51 | 91.58 | 87.42 | 53.7 / 51.7 / 51.1 | 100.2 (MN3, hi) |
-| fast_cold_high | PHASES_FCH | | | 0 | 55.94 | 87.76 | 63.36 | 87.36 | 87.00 | 53.9 / 52.3 / 51.6 | 69.5 (MN4, lo) |
-| slow_passives_fast | 9.09 | 190.3 | 62.3 | 0 | 58.24 | 88.67 | 71.01 | 89.43 | 87.21 | 53.9 / 52.9 / 52.5 | 74.4 (MN3, hi) |
-| fast_passives_slow | 11.38 | 265.4 | 63.6 | 0 | 61.71 | 89.89 | 76.07 | 90.18 | 87.74 | 55.7 / 54.5 / 54.1 | 84.6 (MN4, lo) |
+| slow_hot | 13.83 | 273.8 | 59.2 | 0 | 64.33 | 90.49 | 81.12 | 93.69 | 87.94 | 55.7 / 54.8 / 54.6 | 90.5 (MN3, hi) |
+| fast_hot_low | 9.10 | 179.8 | 55.7 | 0 | 60.36 | 89.40 | 76.51 | 91.58 | 87.42 | 53.7 / 51.7 / 51.1 | 100.2 (MN3, hi) |
+| fast_cold_high | 7.45 | 165.3 | 64.6 | 0 | 55.94 | 87.76 | 63.36 | 87.36 | 87.00 | 53.9 / 52.3 / 51.6 | 69.5 (MN4, lo) |
+| slow_passives_fast | 9.09 | 173.0 | 62.3 | 0 | 58.24 | 88.67 | 71.01 | 89.43 | 87.21 | 53.9 / 52.9 / 52.5 | 74.4 (MN3, hi) |
+| fast_passives_slow | 11.38 | 259.8 | 67.0 | 0 | 61.71 | 89.89 | 76.07 | 90.18 | 87.74 | 55.7 / 54.5 / 54.1 | 84.6 (MN4, lo) |
 
 Every block works at every crossing and every row that these benches feed is met. The thinnest figure is
 pm_dm_p1 at fast and cold on the high supply (55.94 deg against 55; 59.3 deg at the locked fast corner):
 the reset-phase loop with the sensor open is fastest there. That crossing should join the locked corners.
 
 The first run of the phases bench at fast_cold_high stopped at 47.167 us with "timestep too small"
-(trouble with node xdut.ck_b), where DL's 0.2 us RC node trips its Schmitt trigger, with 5 ns steps. The
-bench now limits the step to 2 ns as the channel's benches do; the figures above are from that rerun.
+(trouble with node xdut.ck_b), where DL's 0.2 us RC node trips its Schmitt trigger, with 5 ns steps.
+The generator now sharpens that node with two inverters before the trigger, and the bench limits the step
+to 2 ns as the channel's benches do. The phases figures above are from the final cell (rerun the same
+day); the loop and startup figures are from the first run, whose core and bias are unchanged.
 
 ## Whole channel
 CHANNEL_CROSSINGS
