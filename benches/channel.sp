@@ -1,5 +1,5 @@
 Peacap channel bench: whole channel at +-100 fF
-* Three transients from power-up, 40 cycles each: dC = +100 fF and -100 fF with the supply through its
+* Three transients from power-up, 46 cycles each: dC = +100 fF and -100 fF with the supply through its
 * package, then +100 fF again from an ideal supply (R14). Prints:
 *   fs_pct     full scale at the pins: -(Vout(+dC) - Vout(-dC))/2 over 4*dC*Vexc/Cf, in %
 *              (Vout = OUTP - OUTN averaged over the last period; the minus: +dC pulls AOP down)
@@ -38,8 +38,8 @@ foreach run 1 2 3
     alter rpkg = 1e-3
     alter lpkg = 1e-15
   end
-  tran 2n 84.5u uic
-  if time[length(time)-1] < 84.49u
+  tran 2n 96.5u uic
+  if time[length(time)-1] < 96.49u
     echo "channel bench: run $run stopped early"
     quit 1
   end
@@ -47,13 +47,13 @@ foreach run 1 2 3
   let outdv = v(outp) - v(outn)
   let shdv = v(xdut.shp) - v(xdut.shn)
   meas tran icf avg i(vcf) from=0.2u to=0.9u
-  meas tran outd avg outdv from=82.4u to=84.4u
-  meas tran shd find shdv at=84.4u
-  meas tran shd2 find shdv at=80.4u
-  meas tran exp2 find v(exp) at=83.9u
-  meas tran exp1 find v(exp) at=82.9u
-  meas tran exn2 find v(exn) at=83.9u
-  meas tran exn1 find v(exn) at=82.9u
+  meas tran outd avg outdv from=94.4u to=96.4u
+  meas tran shd find shdv at=96.4u
+  meas tran shd2 find shdv at=92.4u
+  meas tran exp2 find v(exp) at=95.9u
+  meas tran exp1 find v(exp) at=94.9u
+  meas tran exn2 find v(exn) at=95.9u
+  meas tran exn1 find v(exn) at=94.9u
   meas tran aop_s find v(xdut.aop) when v(xdut.p2a)=$&half fall=last
   meas tran aon_s find v(xdut.aon) when v(xdut.p2a)=$&half fall=last
   meas tran vr_s find v(xdut.vr) when v(xdut.p2a)=$&half fall=last
@@ -68,13 +68,13 @@ foreach run 1 2 3
   set settle_{$run} = "$&settle_r"
   set cf_pf = "$&cf_r"
   if $run = 1
-    meas tran tr_vctl_p2 find v(xdut.vctl) at=83.9u
-    meas tran tr_vctl_p1 find v(xdut.vctl) at=82.9u
-    meas tran tr_vb find v(xdut.xcore.xcm.vb) at=83.9u
-    meas tran tr_sns_p1 find v(sns) at=82.9u
-    meas tran tr_aop_p1 find v(xdut.aop) at=82.9u
-    meas tran tr_aon_p1 find v(xdut.aon) at=82.9u
-    meas tran tr_vr find v(xdut.vr) at=82.9u
+    meas tran tr_vctl_p2 find v(xdut.vctl) at=95.9u
+    meas tran tr_vctl_p1 find v(xdut.vctl) at=94.9u
+    meas tran tr_vb find v(xdut.xcore.xcm.vb) at=95.9u
+    meas tran tr_sns_p1 find v(sns) at=94.9u
+    meas tran tr_aop_p1 find v(xdut.aop) at=94.9u
+    meas tran tr_aon_p1 find v(xdut.aon) at=94.9u
+    meas tran tr_vr find v(xdut.vr) at=94.9u
     print tr_vctl_p2 tr_vctl_p1 tr_vb tr_sns_p1 tr_aop_p1 tr_aon_p1 tr_vr
   end
 end

@@ -1,6 +1,6 @@
 Peacap self-test bench: sensor open, TSTP then TSTN
 * Whole channel with the sensor's pins open: SNS carries only its 2 pF pad. Run 1: TSTP high (Ct+ follows
-* EXP), TSTN low; run 2: TSTN high, TSTP low; 40 cycles each from power-up. At the S/H output (SHP - SHN,
+* EXP), TSTN low; run 2: TSTN high, TSTP low; 46 cycles each from power-up. At the S/H output (SHP - SHN,
 * held), per volt of excitation:
 *   gain = -(Vsh(TSTP) - Vsh(TSTN))/2/vexc, against the drawn ratio 2*Ct/Cf = 2/12
 *   (the minus: Ct+ acts as a positive imbalance, which pulls AOP down)
@@ -17,18 +17,18 @@ foreach run 1 2
     alter etp gain = 0
     alter etn gain = 1
   end
-  tran 2n 84.5u uic
-  if time[length(time)-1] < 84.49u
+  tran 2n 96.5u uic
+  if time[length(time)-1] < 96.49u
     echo "selftest bench: run $run stopped early"
     quit 1
   end
   let shdv = v(xdut.shp) - v(xdut.shn)
-  meas tran shd find shdv at=84.4u
-  meas tran shd2 find shdv at=80.4u
-  meas tran exp2 find v(exp) at=83.9u
-  meas tran exp1 find v(exp) at=82.9u
-  meas tran exn2 find v(exn) at=83.9u
-  meas tran exn1 find v(exn) at=82.9u
+  meas tran shd find shdv at=96.4u
+  meas tran shd2 find shdv at=92.4u
+  meas tran exp2 find v(exp) at=95.9u
+  meas tran exp1 find v(exp) at=94.9u
+  meas tran exn2 find v(exn) at=95.9u
+  meas tran exn1 find v(exn) at=94.9u
   let vexc_r = (exp2 - exp1 + exn1 - exn2)/2
   let settle_r = 1e6*abs(shd - shd2)
   set sh_{$run} = "$&shd"

@@ -1,5 +1,5 @@
 Peacap supply-tone bench: 1 mV of supply ripple near the clock frequency
-* Whole channel at dC = 0, supply through its package with 1 mV peak at 500 kHz added, 40 cycles from
+* Whole channel at dC = 0, supply through its package with 1 mV peak at 500 kHz added, 46 cycles from
 * power-up, for four phases of the ripple against the clock. Ripple at 500.1 kHz moves 0.072 deg per
 * clock cycle against the clock, far slower than the channel settles, so its 100 Hz tone at the output
 * sweeps through these static offsets: its amplitude is the length of the vector
@@ -18,13 +18,13 @@ save vdd0 outp outn i(vcf)
 set olist = ( )
 foreach phase 0 90 180 270
   alter @vrip[sin] = [ 0 1m 500k 4u 0 $phase ]
-  tran 2n 84.5u uic
-  if time[length(time)-1] < 84.49u
+  tran 2n 96.5u uic
+  if time[length(time)-1] < 96.49u
     echo "supplytone bench: the run at $phase deg stopped early"
     quit 1
   end
   let outdv = v(outp) - v(outn)
-  meas tran outd avg outdv from=82.4u to=84.4u
+  meas tran outd avg outdv from=94.4u to=96.4u
   meas tran icf avg i(vcf) from=0.2u to=0.9u
   let cf_r = -icf*1e-6
   set cf_f = "$&cf_r"

@@ -69,6 +69,6 @@ doc/: `make crossings` (each block's shortest bench at the five crossings, and t
 of them, doc/crossings.md), `make powerup` (the channel from a bare supply ramp at every corner) and
 `make supplytone` (the 100 Hz tone from 1 mV of supply ripple at 500.1 kHz).
 
-Every transient starts from a supply ramp and runs 40 clock cycles before it is read, at 2 ns steps
+Every transient starts from a supply ramp and runs 46 clock cycles before it is read, at 2 ns steps
 (doc/design-notes.md says why), which costs about 8.5 s of CPU a cycle; the sign-off run takes about
 CI_MINUTES minutes on 8 cores.

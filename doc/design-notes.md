@@ -134,7 +134,8 @@ from schematic simulations with `signoff sim` in working folders outside the rep
   at slow and fast, and no run showed that the channel reaches its state by itself (R11). Fix (2026-12-23):
   every transient bench starts with `tran ... uic` from a 2 us ramp of VDD and VCM, with nothing preset; the
   clock starts at 4 us in P1. The CM servo then takes the longest: about 30 cycles to bring the output CM
-  within 1 mV of VR at fast (benches/powerup.sp), so the benches read at cycle 40.
+  within 1 mV of VR at fast (benches/powerup.sp); the S/H output still moved by 92 uV over the last two of 40
+  cycles at fast (channel bench, limit 100 uV), so the benches read at cycle 46.
 - **Slow CM settling** (first cut): the CM control gates (2 x 100 um^2) loaded VCTL, so the Castello refresh
   corrected only ~0.4 of its error per cycle. Fix: CM control devices 12.5u/2u and Castello Cs = 800 fF.
   The two cascaded discrete loops still settle at about 0.75 per cycle.
