@@ -152,6 +152,10 @@ from schematic simulations with `signoff sim` in working folders outside the rep
   few-ns edge as DA's and DB's do (they never stopped). The phase generator alone at fast and cold,
   which with the trigger on the RC node stopped in cycle 20 at 5 ns steps, then ran 200 cycles clean
   (so did a variant with a plain inverter in place of the trigger).
+- **Linearity points unsettled at fast.** With 20 cycles a point, the S/H output still moved by 157 uV
+  over the last two cycles of a point at fast (limit 100 uV), so inl_pct_fs was withheld (its nine values
+  fit a line within 0.023 % FS). Cause: a 25 fF step is 0.27 V at the S/H at fast, and the S/H keeps 2/3 of
+  its error a cycle, so 20 cycles leave about 100 uV of change. Fix: 24 cycles a point after the first.
 - **Package and decoupling** (R14). The benches feed VDD through 0.5 ohm and 2 nH with 1 pF at the package
   pin; the channel carries 100 pF of thick-oxide NMOS decoupling (XDEC). A 45 pF cap_cmim decoupling in its
   place ran 1.2x slower at 2 ns steps (a less damped LC ring after each driver edge).
