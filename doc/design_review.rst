@@ -22,45 +22,45 @@ given with each figure. Where a finding is still open, its row in ``signoff/pend
        drawn Cf would read about 105 %
      - serious
      - Cf is 12 units (1.44 pF drawn); the channel bench measures Cf at the corner and fs_pct uses it
-     - channel bench at tt, slow, fast (cf_pf, fs_pct)
-     - shown: cf_pf 1.601 / 1.457 / 1.314 pF and fs_pct TT_FS / 99.75 / 99.72 % at slow / tt / fast (sign-off run and channel runs of 2026-12-23)
+     - channel bench at tt, slow, fast (cf_pf, fs_pct); linearity bench at fast
+     - shown: cf_pf 1.601 / 1.457 / 1.314 pF and fs_pct 99.759 / 99.756 / 99.719 % at slow / tt / fast (sign-off run of 2026-12-23); nonlinearity 0.021 % FS at fast
    * - R2
      - a track-and-hold showed AOP's settling at the pins for half of every period
      - serious
      - two-capacitor S/H: Cs samples on P2A, shares onto Ch in P1, Ch alone feeds the followers
      - channel bench: gbuf = fs_pct/fs_sh_pct within the followers' gain +-0.5 %
-     - shown: gbuf 0.9985 (slow), 0.9984 (fast), GBUF_TT (tt) against the followers' 0.998
+     - shown: gbuf 0.9985 (slow), 0.9984 (fast), 0.9985 (tt) against the followers' 0.998
    * - R3
      - S1 seals the sense node and traps 2-3 fC; the old offset budget summed to 1.1 fF
      - serious
      - near-minimum S1 with a half-size dummy on P1AB; budget as systematic sum plus random RSS
      - offset bench, 20 mismatch samples at tt
-     - partly shown: the mismatch-off offset is 0.27 fF (slow), 0.26 fF (fast), OFF_TT fF (tt), channel.offset_ff; 20 samples at tt OFFSET_RANGE; the runs with S1 at 1x and 2x width are not made (pending review_r3)
+     - partly shown: the mismatch-off offset is 0.27 fF (slow), 0.26 fF (fast), 0.24 fF (tt), channel.offset_ff; 20 samples at tt read 0.027 to 0.602 fF (limit +-1 fF); the runs with S1 at 1x and 2x width are not made (pending review_r3)
    * - R4
      - the CM loop's error e appears twice in the differential output
      - serious
      - integral action: a switched-capacitor servo sets the Castello reference so that the output CM at the
        end of P2 equals VR
      - offset bench e_mv per sample; channel bench cm_err_uv
-     - open: integral action built; e_mv is E_RANGE mV over the 20 samples against a budget line of about 0.5 mV; the 5 mV series-reference variant is not built (pending review_r4)
+     - open: integral action built; e_mv is -1.87 to +1.23 mV over the 20 samples against a budget line of about 0.5 mV; the 5 mV series-reference variant is not built (pending review_r4)
    * - R5
      - uneven output loads kick the CM; no sensor-open stability case
      - serious
      - AON dummy load equal to Cf's series load; loop bench covers both phases, sensor attached and open
      - loop bench pm_cm_p1, pm_cm_p2; channel bench cm_err_uv (< 50 uV asked)
-     - open: pm_cm_p1 and pm_cm_p2 met at every corner and crossing in both sensor states; cm_err_uv at P2A is -513 / CMERR_TT / -977 uV at slow / tt / fast against < 50 uV (pending review_r5)
+     - open: pm_cm_p1 and pm_cm_p2 met at every corner and crossing in both sensor states; cm_err_uv at P2A is -513 / -990 / -977 uV at slow / tt / fast against < 50 uV (pending review_r5)
    * - R6
      - the VCM pin supplied S2's signal charge through its resistance
      - serious
      - vref buffer drives VR with 15 pF on chip; in+ holds VR from P1E
      - channel bench with VCM through 10 kohm and 10 ohm (``--at rvcm=10``)
-     - shown at tt: fs_pct 99.754 % with VCM through 10 ohm against TT_FS % through 10 kohm (2026-12-23)
+     - shown at tt: fs_pct 99.754 % with VCM through 10 ohm against 99.756 % through 10 kohm (2026-12-23)
    * - R7
      - AC and noise benches with switches held had no DC operating point
      - serious
      - bench-only DC paths of 10 Gohm, far below every crossover, and Tian probes at the loop breaks
      - loop bench prints its operating point and dpm_rdc_dm/cm (margin change with the paths 10x lower)
-     - shown at tt: the loop bench finds VCTL = 0.8325 V and AOP = SNS = 1.2001 V in held P1; the channel's transient reads TR_VCTL V and TR_AOP V at the end of P1; dpm_rdc DPM_DM / DPM_CM deg
+     - shown at tt: the loop bench finds VCTL = 0.8325 V and AOP = SNS = 1.2001 V in held P1; the channel's transient at +100 fF reads VCTL = 0.8325 V and AOP = SNS = 1.2001 V at the end of P1, with AON 21.6 mV below the held bench's (which holds no imbalance); dpm_rdc 0.0002 / 0.0005 deg
    * - R8
      - switched-capacitor nodes start undefined and short benches measured the start
      - serious
@@ -72,46 +72,46 @@ given with each figure. Where a finding is still open, its row in ``signoff/pend
      - minor
      - crossover >= 2 MHz; the nine linearity points run in one transient
      - .ci/run prints the sign-off run's duration
-     - the sign-off run of 2026-12-23 took CI_SECONDS s on 8 cores (.ci/run prints it); above the 30-minute aim (pending ci_time)
+     - the sign-off run of 2026-12-23 took 4183 s on 8 cores (a clean clone; the linearity bench then still had the 30-minute default and timed out) (.ci/run prints it); above the 30-minute aim (pending ci_time)
    * - R10
      - long-L inverters in the phase generator kick their outputs past the rails (b_m at VDD + 0.88 V at
        fast) and the whole-channel transients stop there
      - serious
-     - delay elements that keep every node within the rails: shown: cf_pf 1.601 / 1.457 / 1.314 pF and fs_pct TT_FS / 99.75 / 99.72 % at slow / tt / fast (sign-off run and channel runs of 2026-12-23)0_FIX
+     - delay elements that keep every node within the rails: shown: cf_pf 1.601 / 1.457 / 1.314 pF and fs_pct 99.756 / 99.75 / 99.72 % at slow / tt / fast (sign-off run and channel runs of 2026-12-23)0_FIX
      - phases bench overshoot_mv (< 100 mV) at every corner; every whole-channel transient runs to its end
-     - shown: cf_pf 1.601 / 1.457 / 1.314 pF and fs_pct TT_FS / 99.75 / 99.72 % at slow / tt / fast (sign-off run and channel runs of 2026-12-23)0
+     - shown: cf_pf 1.601 / 1.457 / 1.314 pF and fs_pct 99.759 / 99.756 / 99.719 % at slow / tt / fast (sign-off run of 2026-12-23); nonlinearity 0.021 % FS at fast0
    * - R11
      - the transient benches started from an operating point that the circuit does not make itself
      - serious
      - every transient bench starts with ``tran ... uic`` from a 2 us ramp of VDD and VCM, nothing preset,
        no optran, nodeset or bench-only source into an inner node
      - powerup bench: cycles until the output CM is within 1 mV of VR and the S/H within 0.1 % of full scale
-     - shown: cf_pf 1.601 / 1.457 / 1.314 pF and fs_pct TT_FS / 99.75 / 99.72 % at slow / tt / fast (sign-off run and channel runs of 2026-12-23)1
+     - shown: cf_pf 1.601 / 1.457 / 1.314 pF and fs_pct 99.759 / 99.756 / 99.719 % at slow / tt / fast (sign-off run of 2026-12-23); nonlinearity 0.021 % FS at fast1
    * - R12
      - the noise estimate's largest part was a bench artefact and the in+ hold's kT/C was missing
      - serious
      - followers and filter measured alone from noiseless sources; CM path weighted by the servo's measured
        suppression; in+ term from the generator's lead and the P1 crossover
      - noise bench (every part printed); tests/test_noise.py
-     - shown: cf_pf 1.601 / 1.457 / 1.314 pF and fs_pct TT_FS / 99.75 / 99.72 % at slow / tt / fast (sign-off run and channel runs of 2026-12-23)2
+     - shown: cf_pf 1.601 / 1.457 / 1.314 pF and fs_pct 99.759 / 99.756 / 99.719 % at slow / tt / fast (sign-off run of 2026-12-23); nonlinearity 0.021 % FS at fast2
    * - R13
      - at fast, full scale took the AOP-side NMOS cascode out of saturation (-55 mV at AOP = 0.644 V)
      - serious
      - wider cascodes, sinks at lower density, a lower VCN
      - loop bench held in P2 at VR -/+ full scale: sat_* margins and t1k_* loop gain
-     - shown: cf_pf 1.601 / 1.457 / 1.314 pF and fs_pct TT_FS / 99.75 / 99.72 % at slow / tt / fast (sign-off run and channel runs of 2026-12-23)3
+     - shown: cf_pf 1.601 / 1.457 / 1.314 pF and fs_pct 99.759 / 99.756 / 99.719 % at slow / tt / fast (sign-off run of 2026-12-23); nonlinearity 0.021 % FS at fast3
    * - R14
      - the excitation is VDD, so supply difference between the sampling instants reads as imbalance
      - serious
      - benches feed VDD through 0.5 ohm and 2 nH; 100 pF of MOS decoupling on chip
      - channel bench dsupply_ff; ``make supplytone`` (1 mV at 500.1 kHz)
-     - shown: cf_pf 1.601 / 1.457 / 1.314 pF and fs_pct TT_FS / 99.75 / 99.72 % at slow / tt / fast (sign-off run and channel runs of 2026-12-23)4
+     - shown: cf_pf 1.601 / 1.457 / 1.314 pF and fs_pct 99.759 / 99.756 / 99.719 % at slow / tt / fast (sign-off run of 2026-12-23); nonlinearity 0.021 % FS at fast4
    * - R15
      - once drawn, the loop rows would still probe a schematic copy of the core
      - serious
      - the loop breaks (INMG, VCTLN, VCTLG) are pins of core; the channel joins them, the loop bench probes them
      - loop bench instantiates core itself
-     - shown: cf_pf 1.601 / 1.457 / 1.314 pF and fs_pct TT_FS / 99.75 / 99.72 % at slow / tt / fast (sign-off run and channel runs of 2026-12-23)5
+     - shown: cf_pf 1.601 / 1.457 / 1.314 pF and fs_pct 99.759 / 99.756 / 99.719 % at slow / tt / fast (sign-off run of 2026-12-23); nonlinearity 0.021 % FS at fast5
    * - Case 1
      - the plan's CM loop had no integral action
      - serious
