@@ -29,13 +29,13 @@ given with each figure. Where a finding is still open, its row in ``signoff/pend
      - serious
      - two-capacitor S/H: Cs samples on P2A, shares onto Ch in P1, Ch alone feeds the followers
      - channel bench: gbuf = fs_pct/fs_sh_pct within the followers' gain +-0.5 %
-     - shown: gbuf 0.9985 (slow), 0.9984 (fast), 0.9985 (tt) against the followers' 0.998
+     - shown: gbuf 0.9985 / 0.9985 / 0.9984 at slow / tt / fast against the followers' 0.998 (sign-off run of 2026-12-23)
    * - R3
      - S1 seals the sense node and traps 2-3 fC; the old offset budget summed to 1.1 fF
      - serious
      - near-minimum S1 with a half-size dummy on P1AB; budget as systematic sum plus random RSS
      - offset bench, 20 mismatch samples at tt
-     - partly shown: the mismatch-off offset is 0.27 fF (slow), 0.26 fF (fast), 0.24 fF (tt), channel.offset_ff; 20 samples at tt read 0.027 to 0.602 fF (limit +-1 fF); the runs with S1 at 1x and 2x width are not made (pending review_r3)
+     - partly shown: the mismatch-off offset (channel.offset_ff) is 0.29 / 0.24 / 0.28 fF at slow / tt / fast; 20 samples at tt read 0.027 to 0.602 fF (limit +-1 fF); the runs with S1 at 1x and 2x width are not made (pending review_r3)
    * - R4
      - the CM loop's error e appears twice in the differential output
      - serious
@@ -48,7 +48,7 @@ given with each figure. Where a finding is still open, its row in ``signoff/pend
      - serious
      - AON dummy load equal to Cf's series load; loop bench covers both phases, sensor attached and open
      - loop bench pm_cm_p1, pm_cm_p2; channel bench cm_err_uv (< 50 uV asked)
-     - open: pm_cm_p1 and pm_cm_p2 met at every corner and crossing in both sensor states; cm_err_uv at P2A is -513 / -990 / -977 uV at slow / tt / fast against < 50 uV (pending review_r5)
+     - open: pm_cm_p1 and pm_cm_p2 met at every corner and crossing in both sensor states; cm_err_uv at P2A is -504 / -990 / -949 uV at slow / tt / fast against < 50 uV (pending review_r5)
    * - R6
      - the VCM pin supplied S2's signal charge through its resistance
      - serious
@@ -77,41 +77,41 @@ given with each figure. Where a finding is still open, its row in ``signoff/pend
      - long-L inverters in the phase generator kick their outputs past the rails (b_m at VDD + 0.88 V at
        fast) and the whole-channel transients stop there
      - serious
-     - delay elements that keep every node within the rails: shown: cf_pf 1.601 / 1.457 / 1.314 pF and fs_pct 99.756 / 99.75 / 99.72 % at slow / tt / fast (sign-off run and channel runs of 2026-12-23)0_FIX
+     - delay elements that keep every node within the rails: rppd x cap_cmim delays read by Schmitt triggers, every L <= 0.45 um, the slow DL node sharpened by two inverters first
      - phases bench overshoot_mv (< 100 mV) at every corner; every whole-channel transient runs to its end
-     - shown: cf_pf 1.601 / 1.457 / 1.314 pF and fs_pct 99.759 / 99.756 / 99.719 % at slow / tt / fast (sign-off run of 2026-12-23); nonlinearity 0.021 % FS at fast0
+     - shown: overshoot_mv 62 / 62 / 68 mV at slow / tt / fast (sign-off run) and 56-67 mV at the five crossings (phases bench); every whole-channel transient of the sign-off run and of the linearity run ran to its end (2026-12-23)
    * - R11
      - the transient benches started from an operating point that the circuit does not make itself
      - serious
      - every transient bench starts with ``tran ... uic`` from a 2 us ramp of VDD and VCM, nothing preset,
        no optran, nodeset or bench-only source into an inner node
      - powerup bench: cycles until the output CM is within 1 mV of VR and the S/H within 0.1 % of full scale
-     - shown: cf_pf 1.601 / 1.457 / 1.314 pF and fs_pct 99.759 / 99.756 / 99.719 % at slow / tt / fast (sign-off run of 2026-12-23); nonlinearity 0.021 % FS at fast1
+     - shown: from a bare ramp (benches/powerup.sp, make powerup) the CM error settles within 0.1 mV of its final value by cycle 30 / 31 / 31 and the S/H within 0.1 % by cycle 30 / 30 / 31 at slow / tt / fast; the CM is within 1 mV of VR from cycle 24 (slow) and 36 (fast), and settles at -1.01 mV at tt (R5); the benches read at cycle 46 with nothing preset
    * - R12
      - the noise estimate's largest part was a bench artefact and the in+ hold's kT/C was missing
      - serious
      - followers and filter measured alone from noiseless sources; CM path weighted by the servo's measured
        suppression; in+ term from the generator's lead and the P1 crossover
      - noise bench (every part printed); tests/test_noise.py
-     - shown: cf_pf 1.601 / 1.457 / 1.314 pF and fs_pct 99.759 / 99.756 / 99.719 % at slow / tt / fast (sign-off run of 2026-12-23); nonlinearity 0.021 % FS at fast2
+     - shown: in_noise_af 9.86 / 9.78 / 9.78 aF at slow / tt / fast (dr_db 77.1-77.2 dB, stretch 12 aF met), parts at tt n_p2 5.02, n_p1 7.53, n_inp 0.0015, n_sh 1.28, n_cm 3.27 (the servo's own amplifier 3.24), n_buf 1.21 aF (sign-off run of 2026-12-23, estimate); each new term has a known-answer test
    * - R13
      - at fast, full scale took the AOP-side NMOS cascode out of saturation (-55 mV at AOP = 0.644 V)
      - serious
      - wider cascodes, sinks at lower density, a lower VCN
      - loop bench held in P2 at VR -/+ full scale: sat_* margins and t1k_* loop gain
-     - shown: cf_pf 1.601 / 1.457 / 1.314 pF and fs_pct 99.759 / 99.756 / 99.719 % at slow / tt / fast (sign-off run of 2026-12-23); nonlinearity 0.021 % FS at fast3
+     - shown: the worst saturation margin is 62-105 mV at tt, slow, fast and 70-100 mV at the crossings (loop bench, held P2 at VR -/+ full scale); t1k at the ends within 1.4 dB of mid at tt and slow, 3.9-4.8 dB at fast; nonlinearity 0.016 / 0.014 / 0.021 % FS at tt / slow / fast (linearity bench alone, 2026-12-23)
    * - R14
      - the excitation is VDD, so supply difference between the sampling instants reads as imbalance
      - serious
      - benches feed VDD through 0.5 ohm and 2 nH; 100 pF of MOS decoupling on chip
      - channel bench dsupply_ff; ``make supplytone`` (1 mV at 500.1 kHz)
-     - shown: cf_pf 1.601 / 1.457 / 1.314 pF and fs_pct 99.759 / 99.756 / 99.719 % at slow / tt / fast (sign-off run of 2026-12-23); nonlinearity 0.021 % FS at fast4
+     - shown: dsupply_ff 0.021 / 0.029 / 0.027 fF at slow / tt / fast (sign-off run); the supply-tone run (make supplytone) is not made yet
    * - R15
      - once drawn, the loop rows would still probe a schematic copy of the core
      - serious
      - the loop breaks (INMG, VCTLN, VCTLG) are pins of core; the channel joins them, the loop bench probes them
      - loop bench instantiates core itself
-     - shown: cf_pf 1.601 / 1.457 / 1.314 pF and fs_pct 99.759 / 99.756 / 99.719 % at slow / tt / fast (sign-off run of 2026-12-23); nonlinearity 0.021 % FS at fast5
+     - shown on the schematic; the extracted core is not drawn yet (pending core_layout)
    * - Case 1
      - the plan's CM loop had no integral action
      - serious

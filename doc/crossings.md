@@ -37,4 +37,14 @@ to 2 ns as the channel's benches do. The phases figures above are from the final
 day); the loop and startup figures are from the first run, whose core and bias are unchanged.
 
 ## Whole channel
-CHANNEL_CROSSINGS
+Run: `signoff sim benches/sweeps.toml channel --corner slow_hot,fast_hot_low` (2026-12-23, schematic), with
+the phase generator as it stood before its DL node got the two inverters and the 1.5 pF capacitor, and 40
+cycles a run; both ran to their end.
+
+| crossing | fs_pct | fs_sh_pct | gbuf | cf_pf | cm_err_uv | settle_uv | offset_ff (mismatch off) | dsupply_ff |
+|---|---|---|---|---|---|---|---|---|
+| slow_hot | 99.722 | 99.903 | 0.9982 | 1.602 | -606 | 37.6 | 0.226 | 0.021 |
+| fast_hot_low | 99.714 | 99.905 | 0.9981 | 1.314 | -415 | 63.1 | 0.340 | 0.024 |
+
+The function row (85 to 101 %) is met at both; the CM error misses R5's 50 uV as it does at the locked
+corners.
