@@ -7,7 +7,8 @@
 
 * Use 1 Tohm from every node to ground: long runs stopped with 'timestep too small' at clock edges without it.
 * Decks run 'tran 2n ...': with 5 ns steps the runs stopped, about once in 20 cycles, where the phase
-* generator's 0.2 us RC node trips its Schmitt trigger (doc/design-notes.md)
+* generator's 0.2 us RC node tripped its Schmitt trigger; the node now passes two inverters first, and
+* the 2 ns limit stays (doc/design-notes.md)
 .options rshunt=1e12
 .include ../cells/peacap.spice
 
