@@ -41,7 +41,7 @@ crossings:
 powerup:
 	signoff sim benches/sweeps.toml powerup --corner tt,slow,fast --out build/powerup
 
-## supplytone: the 100 Hz tone that 1 mV of supply ripple at 500.1 kHz leaves, at typical (about 10 min)
+## supplytone: the 100 Hz tone that 1 mV of supply ripple at 500.1 kHz leaves, at typical (about 30 min)
 supplytone:
 	signoff sim benches/sweeps.toml supplytone --corner tt --out build/supplytone
 

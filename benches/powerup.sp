@@ -22,7 +22,6 @@ if time[length(time)-1] < 124.49u
 end
 
 * Read each cycle
-let ncyc = 60
 let cmv = vector(60)
 let shv = vector(60)
 let half = v(vdd)[length(time)-1]/2

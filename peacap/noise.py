@@ -509,11 +509,10 @@ def sh_capacitors(netlist):
 def in_plus_hold(netlist):
     """C_h (farads, typical density): every cap_cmim XCH... on INP (the core's hold and the op-amp's own);
     at least one must be found."""
-    lines = re.findall(r"(?im)^(XCH\w*)\s+INP\s+\S+\s+cap_cmim\b.*$", netlist)
-    full = re.findall(r"(?im)^XCH\w*\s+INP\s+\S+\s+cap_cmim\b.*$", netlist)
-    if not full:
+    holds = list(re.finditer(r"(?im)^(XCH\w*)\s+INP\s+\S+\s+cap_cmim\b.*$", netlist))
+    if not holds:
         raise NoiseError("found no in+ hold capacitor (XCH... INP ... cap_cmim) in the netlist")
-    return sum(_cmim_size(line, name) for name, line in zip(lines, full))
+    return sum(_cmim_size(hold.group(0), hold.group(1)) for hold in holds)
 
 
 def run_ngspice(folder, name, text):
