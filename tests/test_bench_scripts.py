@@ -1,40 +1,10 @@
 """Known-answer tests of the benches' own reductions: each bench's .control block run on a synthetic circuit."""
 
 import math
-import re
-import shutil
-import subprocess
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-NGSPICE = shutil.which("ngspice")
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-
-
-def control_block(bench):
-    """The bench's .control ... .endc block, as the deck has it."""
-    text = (ROOT / "benches" / bench).read_text()
-    match = re.search(r"(?ms)^\.control\n.*?^\.endc\n", text)
-    assert match, f"{bench} has no .control block"
-    return match.group(0)
-
-
-def run(tmp_path, circuit, control):
-    """ngspice on the synthetic circuit with the bench's script: (exit code, printed text)."""
-    if NGSPICE is None:
-        pytest.fail("ngspice is not on PATH: the bench scripts cannot be tested")
-    deck = tmp_path / "synthetic.sp"
-    deck.write_text("* synthetic circuit for a bench script\n" + circuit + "\n" + control + ".end\n")
-    done = subprocess.run([NGSPICE, "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path, timeout=120)
-    return done.returncode, done.stdout + done.stderr
-
-
-def printed(log, name):
-    """The last 'name = number' that the script printed, or None."""
-    hits = re.findall(rf"(?m)^\s*{name}\s*=\s*({NUMBER})", log)
-    return float(hits[-1]) if hits else None
+from benchscript import control_block, printed, run
 
 
 # ---- linearity bench: nine held S/H values, least-squares line, largest deviation
