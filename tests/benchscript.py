@@ -45,6 +45,8 @@ def pwl(corners):
     return "PWL(" + " ".join(f"{t:.12g} {v:.12g}" for t, v in corners) + ")"
 
 
-def stop_at(seconds):
-    """An element with no solution after the given time: the transient stops there ('timestep too small')."""
-    return f"Bstop xstop 0 I = time > {seconds:.9g} ? (v(xstop)*v(xstop) + 1) : 0\nRstop xstop 0 1\n"
+def stop_at(seconds, condition="1"):
+    """An element with no solution after the given time (where the condition, an expression of node
+    voltages, is true): the transient stops there with 'timestep too small'."""
+    return (f"Bstop xstop 0 I = (time > {seconds:.9g}) && ({condition}) ? (v(xstop)*v(xstop) + 1) : 0\n"
+            "Rstop xstop 0 1\n")
