@@ -178,3 +178,109 @@ def test_channel_stopping_early_in_run_2_fails(tmp_path):
 def test_channel_withholds_cm_error_when_a_run_has_no_p2a_fall(tmp_path):
     code, log = channel(tmp_path, CHANNEL, p2a_on="(1 - v(r2))")
     assert code != 0 or printed(log, "cm_err_uv") is None
+
+
+# ---- self-test bench: TSTP high, then TSTN high; gain at the S/H output against 2/12
+
+SELFTEST_RUNS = """* The test pins' sources as the deck names them: their outputs are the run flags
+Vdd0 vdd0 0 1
+Etp r1 0 vdd0 0 1
+Etn r2 0 vdd0 0 0
+Vr3 r3 0 0"""
+
+
+def selftest_runs(gain_err_pct, offset_mv=5.0, settle=(20, 45)):
+    """S/H outputs that read the given gain error against 2/12 over a mean excitation of 3.3 V (3.28 V in
+    run 1, 3.32 V in run 2), around the given offset; Ct+ (run 1) pulls the output down."""
+    half = 3.3 * (2 / 12) * (1 + gain_err_pct / 100)
+    return [Run(shd=1e-3 * offset_mv - half, vexc=3.28, settle_uv=settle[0]),
+            Run(shd=1e-3 * offset_mv + half, vexc=3.32, settle_uv=settle[1])]
+
+
+def selftest(tmp_path, runs, **options):
+    return run(tmp_path, readout_circuit(SELFTEST_RUNS, runs, **options), control_block("selftest.sp"))
+
+
+def test_selftest_reads_a_known_gain_error(tmp_path):
+    code, log = selftest(tmp_path, selftest_runs(0.6))
+    assert code == 0, log
+    assert printed(log, "vexc") == pytest.approx(3.3, rel=1e-5)
+    assert printed(log, "gain") == pytest.approx(1.006 / 6, rel=1e-5)
+    assert printed(log, "gain_err_pct") == pytest.approx(0.6, abs=1e-3)
+    assert printed(log, "offset_sh_mv") == pytest.approx(5.0, abs=1e-3)
+    assert printed(log, "settle_uv") == pytest.approx(45, abs=0.05)
+
+
+@pytest.mark.parametrize("runs, expected", [
+    ([Run(shd=5e-3 - 2 * 0.553), Run(shd=5e-3 + 2 * 0.553)], 100 * (2 * 0.553 / 3.3 * 6 - 1)),   # twice: +101 %
+    ([Run(shd=5e-3 + 0.553), Run(shd=5e-3 - 0.553)], 100 * (-0.553 / 3.3 * 6 - 1)),              # TSTP/TSTN swapped
+])
+def test_selftest_twice_or_reversed_reads_so(tmp_path, runs, expected):
+    code, log = selftest(tmp_path, runs)
+    assert code == 0, log
+    assert printed(log, "gain_err_pct") == pytest.approx(expected, abs=1e-3)
+
+
+def test_selftest_withholds_gain_when_run_1_moves(tmp_path):
+    code, log = selftest(tmp_path, selftest_runs(0.6, settle=(-130, 40)))
+    assert printed(log, "settle_uv") == pytest.approx(130, abs=0.05)
+    assert printed(log, "gain_err_pct") is None
+
+
+def test_selftest_without_the_shp_node_gives_no_gain(tmp_path):
+    code, log = selftest(tmp_path, selftest_runs(0.6), absent=("shp",))
+    assert printed(log, "gain_err_pct") is None
+
+
+def test_selftest_stopping_early_fails(tmp_path):
+    code, log = selftest(tmp_path, selftest_runs(0.6), extra=stop_at(30e-6))
+    assert code != 0
+    assert "run 1 stopped early" in log
+    assert printed(log, "gain_err_pct") is None
+
+
+# ---- offset bench: one run at dC = 0, referred with 4*vexc/Cf
+
+OFFSET_RUN = "Vr1 r1 0 1\nVr2 r2 0 0\nVr3 r3 0 0"
+
+
+def offset(tmp_path, the_run, **options):
+    return run(tmp_path, readout_circuit(OFFSET_RUN, [the_run], **options), control_block("offset.sp"))
+
+
+def test_offset_reads_a_known_offset(tmp_path):
+    # 4*3.3 V/1.44 pF = 9.1667 mV/fF: -27.5 mV at the pins is +3 fF
+    code, log = offset(tmp_path, Run(outd=-27.5e-3, vexc=3.3, cm_uv=1234, settle_uv=20))
+    assert code == 0, log
+    assert printed(log, "cf_pf") == pytest.approx(1.44, rel=1e-4)
+    assert printed(log, "vexc") == pytest.approx(3.3, rel=1e-5)
+    assert printed(log, "gain_mv_ff") == pytest.approx(4 * 3.3 / 1.44, rel=1e-5)
+    assert printed(log, "offset_ff") == pytest.approx(3.0, abs=1e-3)
+    assert printed(log, "e_mv") == pytest.approx(1.234, abs=5e-4)
+    assert printed(log, "settle_uv") == pytest.approx(20, abs=0.05)
+
+
+@pytest.mark.parametrize("outd, cf_pf, expected", [(27.5e-3, 1.44, -3.0), (-27.5e-3, 2.88, 6.0)])
+def test_offset_sign_and_cf_read_so(tmp_path, outd, cf_pf, expected):
+    code, log = offset(tmp_path, Run(outd=outd, vexc=3.3, cm_uv=-800), cf_pf=cf_pf)
+    assert code == 0, log
+    assert printed(log, "offset_ff") == pytest.approx(expected, abs=1e-3)
+    assert printed(log, "e_mv") == pytest.approx(-0.8, abs=5e-4)
+
+
+def test_offset_withholds_an_unsettled_figure(tmp_path):
+    code, log = offset(tmp_path, Run(outd=-27.5e-3, settle_uv=-150))
+    assert printed(log, "settle_uv") == pytest.approx(150, abs=0.05)
+    assert printed(log, "offset_ff") is None
+
+
+def test_offset_without_the_outn_node_gives_no_offset(tmp_path):
+    code, log = offset(tmp_path, Run(outd=-27.5e-3), absent=("outn",))
+    assert printed(log, "offset_ff") is None
+
+
+def test_offset_stopping_early_fails(tmp_path):
+    code, log = offset(tmp_path, Run(outd=-27.5e-3), extra=stop_at(90e-6))
+    assert code != 0
+    assert "stopped early" in log
+    assert printed(log, "offset_ff") is None
