@@ -1,6 +1,8 @@
 """Known-answer tests of the whole-channel benches' reductions (channel, selftest, offset, supply tone):
 each bench's .control block, unchanged, run on a synthetic circuit of ideal sources."""
 
+import math
+import re
 from dataclasses import dataclass, replace
 
 import pytest
@@ -23,6 +25,11 @@ class Run:
 def per_run(runs, field):
     """An expression that takes the field's value of the run whose flag node (r1, r2, r3) is 1."""
     return "(" + " + ".join(f"{getattr(r, field)!r}*v(r{k + 1})" for k, r in enumerate(runs)) + ")"
+
+
+def cf_probe(cf_pf):
+    """The Cf probe's source, charging an ideal Cf at 1 V/us."""
+    return f"* Cf probe: {cf_pf} pF\nVcf cfr0 0 PWL(0 0 1u 1)\nRcf cfr0 cfr 1\nCcf cfr 0 {cf_pf}p\n"
 
 
 def readout_circuit(decoder, runs, cf_pf=1.44, absent=(), p2a_on="1", extra=""):
@@ -57,11 +64,7 @@ Vsq sq 0 PULSE(-1 1 5u 1n 1n 999n 2u)
 {node['sns']}
 {node['outp']}
 {node['outn']}
-* Cf probe: {cf_pf} pF charged at 1 V/us
-Vcf cfr0 0 PWL(0 0 1u 1)
-Rcf cfr0 cfr 1
-Ccf cfr 0 {cf_pf}p
-* The channel's internal nodes
+{cf_probe(cf_pf)}* The channel's internal nodes
 .subckt cm
 {node['vb']}
 .ends
@@ -284,3 +287,95 @@ def test_offset_stopping_early_fails(tmp_path):
     assert code != 0
     assert "stopped early" in log
     assert printed(log, "offset_ff") is None
+
+
+# ---- supply-tone bench: four ripple phases, tone = length of ((o0 - o180)/2, (o90 - o270)/2)
+
+def supplytone_circuit(offsets_ff, cf_pf=1.44, absent=(), extra=""):
+    """OUTP - OUTN whose average over one ripple period is the offset offsets_ff[k] (input-referred with
+    4*VDD/Cf) at ripple phase 0, 90, 180, 270 deg: with s = ripple/1 mV = sin(th + phase), th the clock's
+    phase, the averages of 2*s*sin(th), 2*s*cos(th) and -4*s^2*cos(2*th) are cos(phase), sin(phase) and
+    cos(2*phase). The ripple source is the deck's Vrip, whose phase the deck alters."""
+    o0, o90, o180, o270 = offsets_ff
+    c, d = (o0 + o90 + o180 + o270) / 4, (o0 + o180 - o90 - o270) / 4
+    a, b = (o0 - o180) / 2, (o90 - o270) / 2
+    volts_per_ff = 4 * 3.3 / (cf_pf * 1e-12) * 1e-15
+    s, th = "(v(rip)/1m)", "(2*pi*500k*(time - 4u))"
+    outn = "outn_absent" if "outn" in absent else "outn"
+    return f"""Vdd0 vdd0 0 3.3
+Vrip rip 0 SIN(0 0 500k 4u 0 0)
+Bod od 0 V = {-volts_per_ff!r}*({c!r} + {a!r}*2*{s}*sin({th}) + {b!r}*2*{s}*cos({th}) - {d!r}*4*{s}*{s}*cos(2*{th}))
+Boutp outp 0 V = 1.2 + v(od)/2
+Boutn {outn} 0 V = 1.2 - v(od)/2
+{cf_probe(cf_pf)}{extra}"""
+
+
+def printed_vector(log, name):
+    """The values of a vector that the script printed as a table: its first page, the rows that fill
+    the vector's column (ngspice prints the plot's scale, time, beside it)."""
+    header = re.search(rf"(?m)^Index\s.*\b{name}\b.*$", log)
+    assert header, f"no table of {name} printed"
+    column = header.group(0).split().index(name)
+    values = []
+    for line in log[header.end():].splitlines()[2:]:
+        row = line.split()
+        if len(row) <= column or not row[0].isdigit():
+            break
+        values.append(float(row[column]))
+    return values
+
+
+OFFSETS_FF = (0.9, -0.2, 0.3, 0.6)          # ((0.9 - 0.3)/2, (-0.2 - 0.6)/2) = (0.3, -0.4): 0.5 fF
+
+
+def test_supplytone_reads_a_known_tone(tmp_path):
+    code, log = run(tmp_path, supplytone_circuit(OFFSETS_FF), control_block("supplytone.sp"))
+    assert code == 0, log
+    assert printed_vector(log, "offs_ff") == pytest.approx(OFFSETS_FF, abs=1e-3)
+    assert printed(log, "tone_ff") == pytest.approx(0.5, abs=1e-3)
+
+
+def test_supplytone_turned_offsets_read_the_same_tone(tmp_path):
+    # The same offsets a quarter turn on: ((-0.2 - 0.6)/2, (0.3 - 0.9)/2) = (-0.4, -0.3), still 0.5 fF
+    turned = OFFSETS_FF[1:] + OFFSETS_FF[:1]
+    code, log = run(tmp_path, supplytone_circuit(turned), control_block("supplytone.sp"))
+    assert code == 0, log
+    assert printed(log, "tone_ff") == pytest.approx(0.5, abs=1e-3)
+
+
+# Deliberate test bugs, applied to a copy of the supply-tone bench's script: each must move the tone of
+# OFFSETS_FF away from 0.5 fF (to 0.570 and 0.721 fF) by far more than the tolerance
+PLANTED_TONE_BUGS = {
+    "phases_90_and_180_swapped": ("foreach phase 0 90 180 270", "foreach phase 0 180 90 270"),
+    "sign_of_the_180_reading": ("(offs_ff[0] - offs_ff[2])", "(offs_ff[0] + offs_ff[2])"),
+}
+
+
+@pytest.mark.parametrize("bug", sorted(PLANTED_TONE_BUGS))
+def test_supplytone_known_answer_catches_a_planted_bug(tmp_path, bug):
+    old, new = PLANTED_TONE_BUGS[bug]
+    script = control_block("supplytone.sp")
+    assert script.count(old) == 1
+    code, log = run(tmp_path, supplytone_circuit(OFFSETS_FF), script.replace(old, new))
+    assert code == 0, log
+    assert printed(log, "tone_ff") != pytest.approx(0.5, abs=1e-3)
+    assert printed(log, "tone_ff") == pytest.approx({"phases_90_and_180_swapped": math.hypot(0.55, -0.15),
+                                                     "sign_of_the_180_reading": math.hypot(0.6, -0.4)}[bug],
+                                                    abs=1e-3)
+
+
+def test_supplytone_stopping_early_in_the_270_deg_run_fails(tmp_path):
+    # At 50 us the ripple is 1 mV*sin(phase): only the 270 deg run is below -0.5 mV there
+    stop = stop_at(50e-6, "(time < 50.01u) && (v(rip) < -0.5m)")
+    code, log = run(tmp_path, supplytone_circuit(OFFSETS_FF, extra=stop), control_block("supplytone.sp"))
+    assert code != 0
+    assert "run at 270 deg stopped early" in log
+    assert printed(log, "tone_ff") is None
+
+
+@pytest.mark.xfail(strict=True, reason="supplytone.sp: a run whose outd cannot be read leaves ov[k] at its "
+                   "initial value k (vector(4) is 0, 1, 2, 3); without OUTN the bench prints tone_ff = 154 fF "
+                   "and exits 0")
+def test_supplytone_without_the_outn_node_gives_no_tone(tmp_path):
+    code, log = run(tmp_path, supplytone_circuit(OFFSETS_FF, absent=("outn",)), control_block("supplytone.sp"))
+    assert code != 0 or printed(log, "tone_ff") is None
