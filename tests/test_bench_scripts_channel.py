@@ -34,22 +34,23 @@ def cf_probe(cf_pf):
 
 def readout_circuit(decoder, runs, cf_pf=1.44, absent=(), p2a_on="1", extra=""):
     """The nodes that the channel-level benches save, as ideal sources. decoder sets the flag nodes r1, r2,
-    r3 from what the bench alters between runs. OUTP carries a 3 mV ripple at the clock frequency, which
-    the average over one period removes; SHP - SHN moves linearly by settle_uv from 92.4 to 96.4 us; AOP
-    and AON move at 1 mV/us, so only P2A's last fall reads cm_uv. A node in absent is left out; P2A pulses
-    where the expression p2a_on is 1 and stays low where it is 0."""
+    r3 from what the bench alters between runs. SNS and the CM control VCTL step between P1 and P2. OUTP
+    carries a 3 mV ripple at the clock frequency, which the average over one period removes; SHP - SHN
+    moves linearly by settle_uv from 92.4 to 96.4 us; AOP and AON move at 1 mV/us, so only P2A's last fall
+    reads cm_uv. A node in absent is left out; P2A pulses where the expression p2a_on is 1 and stays low
+    where it is 0."""
     lines = {
         "outp": f"1.2 + {per_run(runs, 'outd')}/2 + 3m*sin(2*pi*500k*(time - 4u))",
         "outn": f"1.2 - {per_run(runs, 'outd')}/2",
         "exp": f"1.65 + ({per_run(runs, 'vexc')} + 0.05)/2*v(sq)",
         "exn": f"1.65 - ({per_run(runs, 'vexc')} - 0.05)/2*v(sq)",
-        "sns": "1.2",
+        "sns": "1.2 - 0.05*v(sq)",
         "shp": f"1.2 + ({per_run(runs, 'shd')} + 1e-6*{per_run(runs, 'settle_uv')}*(96.4u - time)/4u)/2",
         "shn": f"1.2 - ({per_run(runs, 'shd')} + 1e-6*{per_run(runs, 'settle_uv')}*(96.4u - time)/4u)/2",
         "vr": "1.19",
         "aop": f"1.44 + 1e-6*{per_run(runs, 'cm_uv')} + 1e3*(time - {P2A_FALL!r})",
         "aon": f"0.94 + 1e-6*{per_run(runs, 'cm_uv')} + 1e3*(time - {P2A_FALL!r})",
-        "vctl": "1.5",
+        "vctl": "1.5 + 0.1*v(sq)",
         "vb": "0.8",
     }
     node = {name: f"B{name} {name}{'_absent' if name in absent else ''} 0 V = {expr}"
@@ -71,7 +72,7 @@ Vsq sq 0 PULSE(-1 1 5u 1n 1n 999n 2u)
 .subckt core
 Xcm cm
 .ends
-.subckt syn r1 r2 r3
+.subckt syn r1 r2 r3 sq
 {node['shp']}
 {node['shn']}
 {node['vr']}
@@ -82,14 +83,15 @@ Bp2a p2a 0 V = v(p2a0)*{p2a_on}
 {node['vctl']}
 Xcore core
 .ends
-Xdut r1 r2 r3 syn
+Xdut r1 r2 r3 sq syn
 {extra}"""
 
 
 # ---- channel bench: +100 fF, -100 fF, then +100 fF from an ideal supply
 
-CHANNEL_RUNS = """* The sensor, the package's R and L as the deck names them: a 1 V/us ramp's currents through C1 and C2
-* give the sign of dC, the current through Rpkg tells the ideal supply (Rpkg = 1 mohm) from the package's
+CHANNEL_RUNS = """* The sensor, the package's R and L as the deck names them: the currents of a 10 mV/us ramp
+* through C1 and C2 give the sign of dC, the current through Rpkg tells the ideal supply (Rpkg = 1 mohm)
+* from the package's
 Vramp rmp 0 PWL(0 0 100u 1)
 C1 rmp s1 5.1p
 Vs1 s1 0 0
@@ -130,6 +132,11 @@ def test_channel_reads_known_figures(tmp_path):
     assert printed(log, "dsupply_ff") == pytest.approx(0.5, abs=1e-3)
     assert printed(log, "cm_err_uv") == pytest.approx(700, abs=0.5)    # worst of runs 1 and 2; run 3 not read
     assert printed(log, "settle_uv") == pytest.approx(35, abs=0.05)
+    # Operating values of run 1 in P2 (95.9 us) and P1 (94.9 us); AOP and AON 1.026 us before P2A's fall
+    operating = {"tr_vctl_p2": 1.6, "tr_vctl_p1": 1.4, "tr_vb": 0.8, "tr_sns_p1": 1.25, "tr_vr": 1.19,
+                 "tr_aop_p1": 1.44 - 300e-6 - 1.026e-3, "tr_aon_p1": 0.94 - 300e-6 - 1.026e-3}
+    for name, value in operating.items():
+        assert printed(log, name) == pytest.approx(value, abs=2e-6), name
 
 
 def test_channel_twice_cf_halves_full_scale_not_offset(tmp_path):
@@ -215,8 +222,9 @@ def test_selftest_reads_a_known_gain_error(tmp_path):
 
 
 @pytest.mark.parametrize("runs, expected", [
-    ([Run(shd=5e-3 - 2 * 0.553), Run(shd=5e-3 + 2 * 0.553)], 100 * (2 * 0.553 / 3.3 * 6 - 1)),   # twice: +101 %
-    ([Run(shd=5e-3 + 0.553), Run(shd=5e-3 - 0.553)], 100 * (-0.553 / 3.3 * 6 - 1)),              # TSTP/TSTN swapped
+    # Twice the difference: +101 %; TSTP and TSTN swapped: -200.5 %
+    ([Run(shd=5e-3 - 2 * 0.553), Run(shd=5e-3 + 2 * 0.553)], 100 * (2 * 0.553 / 3.3 * 6 - 1)),
+    ([Run(shd=5e-3 + 0.553), Run(shd=5e-3 - 0.553)], 100 * (-0.553 / 3.3 * 6 - 1)),
 ])
 def test_selftest_twice_or_reversed_reads_so(tmp_path, runs, expected):
     code, log = selftest(tmp_path, runs)
@@ -301,10 +309,11 @@ def supplytone_circuit(offsets_ff, cf_pf=1.44, absent=(), extra=""):
     a, b = (o0 - o180) / 2, (o90 - o270) / 2
     volts_per_ff = 4 * 3.3 / (cf_pf * 1e-12) * 1e-15
     s, th = "(v(rip)/1m)", "(2*pi*500k*(time - 4u))"
+    terms = f"{c!r} + {a!r}*2*{s}*sin({th}) + {b!r}*2*{s}*cos({th}) - {d!r}*4*{s}*{s}*cos(2*{th})"
     outn = "outn_absent" if "outn" in absent else "outn"
     return f"""Vdd0 vdd0 0 3.3
 Vrip rip 0 SIN(0 0 500k 4u 0 0)
-Bod od 0 V = {-volts_per_ff!r}*({c!r} + {a!r}*2*{s}*sin({th}) + {b!r}*2*{s}*cos({th}) - {d!r}*4*{s}*{s}*cos(2*{th}))
+Bod od 0 V = {-volts_per_ff!r}*({terms})
 Boutp outp 0 V = 1.2 + v(od)/2
 Boutn {outn} 0 V = 1.2 - v(od)/2
 {cf_probe(cf_pf)}{extra}"""
@@ -343,25 +352,25 @@ def test_supplytone_turned_offsets_read_the_same_tone(tmp_path):
     assert printed(log, "tone_ff") == pytest.approx(0.5, abs=1e-3)
 
 
-# Deliberate test bugs, applied to a copy of the supply-tone bench's script: each must move the tone of
-# OFFSETS_FF away from 0.5 fF (to 0.570 and 0.721 fF) by far more than the tolerance
+# Deliberate test bugs, applied to a copy of the supply-tone bench's script: (text, its replacement, the tone
+# that OFFSETS_FF then reads), each far from 0.5 fF
 PLANTED_TONE_BUGS = {
-    "phases_90_and_180_swapped": ("foreach phase 0 90 180 270", "foreach phase 0 180 90 270"),
-    "sign_of_the_180_reading": ("(offs_ff[0] - offs_ff[2])", "(offs_ff[0] + offs_ff[2])"),
+    "phases_90_and_180_swapped": ("foreach phase 0 90 180 270", "foreach phase 0 180 90 270",
+                                  math.hypot((0.9 - -0.2) / 2, (0.3 - 0.6) / 2)),        # 0.570 fF
+    "sign_of_the_180_reading": ("(offs_ff[0] - offs_ff[2])", "(offs_ff[0] + offs_ff[2])",
+                                math.hypot((0.9 + 0.3) / 2, (-0.2 - 0.6) / 2)),          # 0.721 fF
 }
 
 
 @pytest.mark.parametrize("bug", sorted(PLANTED_TONE_BUGS))
 def test_supplytone_known_answer_catches_a_planted_bug(tmp_path, bug):
-    old, new = PLANTED_TONE_BUGS[bug]
+    old, new, tone = PLANTED_TONE_BUGS[bug]
     script = control_block("supplytone.sp")
     assert script.count(old) == 1
     code, log = run(tmp_path, supplytone_circuit(OFFSETS_FF), script.replace(old, new))
     assert code == 0, log
+    assert printed(log, "tone_ff") == pytest.approx(tone, abs=1e-3)
     assert printed(log, "tone_ff") != pytest.approx(0.5, abs=1e-3)
-    assert printed(log, "tone_ff") == pytest.approx({"phases_90_and_180_swapped": math.hypot(0.55, -0.15),
-                                                     "sign_of_the_180_reading": math.hypot(0.6, -0.4)}[bug],
-                                                    abs=1e-3)
 
 
 def test_supplytone_stopping_early_in_the_270_deg_run_fails(tmp_path):
