@@ -209,8 +209,9 @@ def test_phases_reads_known_gaps_leads_and_overshoot(tmp_path):
 
 
 def test_phases_worst_gap_at_the_end_of_p2_and_overshoot_below_vss(tmp_path):
-    # Cycle 6: P1E falls last, at 1003 ns: 1011.6 - 1003.4 = 8.2 ns; cycle 16's P1A rises 11 ns before cycle
-    # 15's P2 falls: 1988.6 - 1990.4 = -1.8 ns (overlap); P1B's fall in cycle 5 leads P1's by 2.8 ns
+    # Cycle 6: P1E falls last, at 1003 ns: 1011.6 - 1003.4 = 8.2 ns; cycle 16's P1A rises at -11 ns, 1 ns
+    # before cycle 15's P2 falls (1989 and 1990 ns): 1988.6 - 1990.4 = -1.8 ns (overlap); P1B's fall in
+    # cycle 5 leads P1's by 2.8 ns
     code, log = phases(tmp_path, moved={(6, "p1e", 1): 1003, (16, "p1a", 0): -11},
                        skew_moved={(5, "p1", 1): -2.8}, over_mv=(25, -40))
     assert code == 0, log
@@ -234,7 +235,7 @@ def test_phases_fails_without_figures(tmp_path, case):
 
 def test_phases_missing_pulse_in_a_middle_cycle_reads_as_overlap(tmp_path):
     # The measures search past the end of their cycle: with no P2A pulse in cycle 10, P2A's fall is read
-    # from cycle 11 (1965 ns + 2 us), so the end-of-P2 gap is 2002.6 - 3965.4 = -1962.8 ns, far below any limit
+    # from cycle 11 (1965 ns + 2 us), so the end-of-P2 gap is 2002.6 - 3965.4 = -1962.8 ns, far below the row's limit
     code, log = phases(tmp_path, moved={(10, "p2a", 0): None, (10, "p2a", 1): None})
     assert code == 0, log
     assert printed(log, "min_gap_ns") == pytest.approx(-1962.8, abs=1e-3)
