@@ -6,7 +6,7 @@ BENCH  ?= channel
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: demo check test signoff sim table pending crossings powerup supplytone clean
+.PHONY: demo check test signoff sim table pending crossings powerup supplytone variants variants-linearity clean
 
 ## demo: the whole channel at typical (channel bench), printing its figures
 demo:
@@ -44,6 +44,28 @@ powerup:
 ## supplytone: the 100 Hz tone that 1 mV of supply ripple at 500.1 kHz leaves, at typical (about 30 min)
 supplytone:
 	signoff sim benches/sweeps.toml supplytone --corner tt --out build/supplytone
+
+## variants: review variants (tests/variants/*.patch, R3 R4 R8) on copies of the tree, offset with mismatch off at typical, against the tree as it is (about 30 min)
+## variants-linearity: linearity at typical with the CM node started at VDD (variant vb_start_vdd, about 40 min)
+VARIANTS ?= s1_2x cm_ref_5mv vb_start_vdd
+VARIANTS_OUT ?= build/variants
+variants: variant-base $(VARIANTS:%=variant-%)
+
+variant-base:
+	signoff sim $(CONFIG) offset --corner tt --samples 0 --out $(VARIANTS_OUT)/base/offset -j 1
+
+# Copy the tree (without build/ and .git) to build/variants/NAME/DIR, patch it with NAME; then run the bench there
+variant_tree = rm -rf build/variants/$(1)/$(2) && mkdir -p build/variants/$(1)/$(2) && \
+	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C build/variants/$(1)/$(2) && \
+	patch -s -d build/variants/$(1)/$(2) -p1 < tests/variants/$(1).patch
+
+variant-%:
+	$(call variant_tree,$*,offset)
+	cd build/variants/$*/offset && signoff sim $(CONFIG) offset --corner tt --samples 0 --out $(abspath $(VARIANTS_OUT))/$*/offset -j 1
+
+variants-linearity:
+	$(call variant_tree,vb_start_vdd,linearity)
+	cd build/variants/vb_start_vdd/linearity && signoff sim $(CONFIG) linearity --corner tt --out $(abspath $(VARIANTS_OUT))/vb_start_vdd/linearity -j 1
 
 pending:
 	@cat signoff/pending
