@@ -45,14 +45,16 @@ powerup:
 supplytone:
 	signoff sim benches/sweeps.toml supplytone --corner tt --out build/supplytone
 
-## variants: review variants (tests/variants/*.patch, R3 R4 R8) on copies of the tree, offset with mismatch off at typical, against the tree as it is (about 30 min)
+## variants: review variants (tests/variants/*.patch, R3 R4 R8) on copies of the tree, offset with mismatch off at typical, against the tree as it is (about 30 min); VARIANT_BENCHES=channel for the channel bench's offset_ff
 ## variants-linearity: linearity at typical with the CM node started at VDD (variant vb_start_vdd, about 40 min)
 VARIANTS ?= s1_2x cm_ref_5mv vb_start_vdd
 VARIANTS_OUT ?= build/variants
+VARIANT_BENCHES ?= offset
 variants: variant-base $(VARIANTS:%=variant-%)
 
 variant-base:
-	signoff sim $(CONFIG) offset --corner tt --samples 0 --out $(VARIANTS_OUT)/base/offset -j 1
+	for b in $(VARIANT_BENCHES); do \
+	  signoff sim $(CONFIG) $$b --corner tt --samples 0 --out $(VARIANTS_OUT)/base/$$b -j 1 || exit 1; done
 
 # Copy the tree (without build/ and .git) to build/variants/NAME/DIR, patch it with NAME; then run the bench there
 variant_tree = rm -rf build/variants/$(1)/$(2) && mkdir -p build/variants/$(1)/$(2) && \
@@ -60,8 +62,9 @@ variant_tree = rm -rf build/variants/$(1)/$(2) && mkdir -p build/variants/$(1)/$
 	patch -s -d build/variants/$(1)/$(2) -p1 < tests/variants/$(1).patch
 
 variant-%:
-	$(call variant_tree,$*,offset)
-	cd build/variants/$*/offset && signoff sim $(CONFIG) offset --corner tt --samples 0 --out $(abspath $(VARIANTS_OUT))/$*/offset -j 1
+	for b in $(VARIANT_BENCHES); do \
+	  $(call variant_tree,$*,$$b) && (cd build/variants/$*/$$b && \
+	  signoff sim $(CONFIG) $$b --corner tt --samples 0 --out $(abspath $(VARIANTS_OUT))/$*/$$b -j 1) || exit 1; done
 
 variants-linearity:
 	$(call variant_tree,vb_start_vdd,linearity)
