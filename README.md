@@ -74,7 +74,8 @@ doc/: `make crossings` (each block's shortest bench at the five crossings, and t
 of them, doc/crossings.md), `make powerup` (the channel from a bare supply ramp at every corner) and
 `make supplytone` (the 100 Hz tone from 1 mV of supply ripple at 500.1 kHz). `make variants` and
 `make variants-linearity` run the review variants (tests/variants/*.patch: S1 at 2x, 5 mV on the CM
-reference, the CM node started at VDD) on patched copies of the tree under build/variants; cells/ stays as it is.
+reference, the CM node started at VDD) on patched copies of the tree under build/variants, leaving
+cells/ as it is; doc/design_review.rst records them.
 
 Every transient starts from a supply ramp and runs 46 clock cycles before it is read, at 2 ns steps
 (doc/design-notes.md says why), which costs about 8.5 s of CPU a cycle. The sign-off run of 2026-12-23
