@@ -50,6 +50,15 @@ from schematic simulations with `signoff sim` in working folders outside the rep
   leaves its channel charge alike on both sides, i.e. as a CM error that the integrator faithfully holds.
   Fix: minimum NMOS plus a 2x PMOS (a transmission gate) as the bottom-plate switch, Cx = 166 fF, Ci = 2 pF:
   about -0.2 mV at fast after 20 cycles. What remains is listed with the offset row.
+- **A CM reference error reads as differential offset** (R4, 2026-12-23, schematic, tt). With 5 mV in series
+  with the servo OTA's reference input (XMA's gate; review variant tests/variants/cm_ref_5mv.patch, `make
+  variants`), the output CM error at P2A moved from -0.89 to -5.89 mV and the mismatch-off offset from
+  0.265 to -0.841 fF: -1.106 fF, against the review's < 0.05 fF. Cause: only AOP has a feedback capacitor;
+  AOP is set by the charge amplifier (it moved 0.0 mV) and AON by the CM loop alone, AON = 2(VR + e) - AOP,
+  so e reads as 2e differential, 2/9.06 = 0.22 fF per mV at tt (here AON moved -10.0 mV). The servo's
+  integral action takes e to the OTA's offset and switch charge, but does not stop whatever e is left
+  from reaching the output: the base e of -0.89 mV is itself about -0.2 fF of the 0.265 fF systematic
+  offset. Fix: not made yet (pending review_r4).
 
 ## Auto-zero switch S1 (cells/core.spice)
 - **Sensor-open P1 loop at 52.7 deg** (loop bench, tt; limit 55): with the sensor open, SNS carries only ~4.5 pF,
@@ -156,6 +165,22 @@ from schematic simulations with `signoff sim` in working folders outside the rep
   over the last two cycles of a point at fast (limit 100 uV), so inl_pct_fs was withheld (its nine values
   fit a line within 0.023 % FS). Cause: a 25 fF step is 0.27 V at the S/H at fast, and the S/H keeps 2/3 of
   its error a cycle, so 20 cycles leave about 100 uV of change. Fix: 24 cycles a point after the first.
+- **The offset read at cycle 46 still carries the CM node's start** (R8, 2026-12-23, schematic, tt). With
+  the CM servo's node VB preset to VDD by .ic (review variant tests/variants/vb_start_vdd.patch, `make
+  variants`), the offset bench read 0.221 fF against 0.265 fF from the 0 V start: -0.044 fF, against the
+  review's 0.02 fF. The preset does not hold while the supply is at 0 V: VB's junctions pull it to 0.25 V
+  at once and its integrating capacitor pushes X to -2.5 V, so VB enters the first clock at 1.93 V against
+  1.04 V from the 0 V start (settled 0.843 V). Cause: VB's error reaches the output as a CM error (see the
+  R4 note), and it decays by about 0.77 a cycle; at the pins the 5 us output filter adds its lag. Both
+  starts run to 100 cycles (ngspice on the offset deck that signoff wrote, tran to 200.5 us, saved in the
+  helper's run folder, not in the project): the pin averages differ by -0.048 fF in the cycle ending at
+  95.9 us, -0.020 fF at 101.9 us, under 0.01 fF from 107.9 us, and both settle at 0.268 fF (+-0.003
+  cycle to cycle); at the S/H output the difference is under 0.01 fF from 99.9 us. The bench's own check
+  passed (settle_uv 71 uV, under 100 uV): 100 uV over two cycles does not bound a 0.02 fF (0.18 mV) error
+  with this decay. The linearity bench (S/H output) agreed: inl_pct_fs 0.0231 % FS with VB at VDD against
+  0.0164 % FS from 0 V (within 0.02 % FS), its first point 0.10 mV apart, settle_uv 98.6 uV (under 100 by
+  1.4). Fix: not made yet (pending review_r8): a later read, or a settle check that bounds the residual
+  in fF.
 - **Package and decoupling** (R14). The benches feed VDD through 0.5 ohm and 2 nH with 1 pF at the package
   pin; the channel carries 100 pF of thick-oxide NMOS decoupling (XDEC). A 45 pF cap_cmim decoupling in its
   place ran 1.2x slower at 2 ns steps (a less damped LC ring after each driver edge).
