@@ -35,14 +35,14 @@ given with each figure. Where a finding is still open, its row in ``signoff/pend
      - serious
      - near-minimum S1 with a half-size dummy on P1AB; budget as systematic sum plus random RSS
      - offset bench, 20 mismatch samples at tt
-     - partly shown: the mismatch-off offset (channel.offset_ff) is 0.29 / 0.24 / 0.28 fF at slow / tt / fast; 20 samples at tt read 0.027 to 0.602 fF (limit +-1 fF); the runs with S1 at 1x and 2x width are not made (pending review_r3)
+     - shown: the mismatch-off offset (channel.offset_ff) is 0.29 / 0.24 / 0.28 fF at slow / tt / fast; 20 samples at tt read 0.027 to 0.602 fF (limit +-1 fF); S1 at 2x width moves the mismatch-off offset by -0.049 fF (offset bench) and -0.050 fF (channel bench) at tt (review runs below, 2026-12-23); the mismatch-off 0.265 fF (offset bench) is above the architecture's 0.25 fF systematic target, about -0.2 fF of it the CM error term of R4
    * - R4
      - the CM loop's error e appears twice in the differential output
      - serious
      - integral action: a switched-capacitor servo sets the Castello reference so that the output CM at the
        end of P2 equals VR
      - offset bench e_mv per sample; channel bench cm_err_uv
-     - open: integral action built; e_mv is -1.87 to +1.23 mV over the 20 samples against a budget line of about 0.5 mV; the 5 mV series-reference variant is not built (pending review_r4)
+     - missed: 5 mV in series with the CM reference moves the mismatch-off offset by -1.106 fF against < 0.05 fF (review runs below, 2026-12-23): AON = 2(VR + e) - AOP, so e reads as 2e differential, 0.22 fF per mV; e_mv is -1.87 to +1.23 mV over the 20 samples against a budget line of about 0.5 mV (pending review_r4)
    * - R5
      - uneven output loads kick the CM; no sensor-open stability case
      - serious
@@ -66,7 +66,7 @@ given with each figure. Where a finding is still open, its row in ``signoff/pend
      - serious
      - every transient bench prints settle_uv and withholds its row figure above 100 uV over two cycles
      - settle_uv of channel, selftest, offset, linearity
-     - shown: settle_uv printed by every transient bench (figure withheld above 100 uV); every run starts from 0 V on every node (R11); the start with the CM node at VDD is not run (pending review_r8)
+     - partly met: settle_uv printed by every transient bench (figure withheld above 100 uV); every run starts from 0 V on every node (R11); with the CM node VB started at VDD (.ic) the offset at the bench's cycle-46 read moves by -0.044 fF against 0.02 fF (missed; within 0.02 fF about three cycles later), linearity by +0.0067 % FS against 0.02 % FS (met) (review runs below, 2026-12-23; pending review_r8)
    * - R9
      - CI time and the loop crossover needed for 0.05 % settling by P2A
      - minor
@@ -105,7 +105,7 @@ given with each figure. Where a finding is still open, its row in ``signoff/pend
      - serious
      - benches feed VDD through 0.5 ohm and 2 nH; 100 pF of MOS decoupling on chip
      - channel bench dsupply_ff; ``make supplytone`` (1 mV at 500.1 kHz)
-     - shown: dsupply_ff 0.021 / 0.029 / 0.027 fF at slow / tt / fast (sign-off run); the supply-tone run (make supplytone) is not made yet
+     - shown: dsupply_ff 0.021 / 0.029 / 0.027 fF at slow / tt / fast (sign-off run); tone_ff 1.365 fF peak at 100 Hz for 1 mV peak of ripple at 500.1 kHz at tt (make supplytone, review runs below, 2026-12-23)
    * - R15
      - once drawn, the loop rows would still probe a schematic copy of the core
      - serious
@@ -124,3 +124,37 @@ given with each figure. Where a finding is still open, its row in ``signoff/pend
      - a falling-edge-only delay DL before P1A: P1E falls with CLK, P1A and P1 about 0.2 us later
      - phases bench p1e_lead_ns; noise bench n_inp
      - shown: p1e_lead_ns 253 / 212 / 177 at slow / tt / fast and 165-274 at the crossings (>= 150 ns, five time constants of the 5.4-6.2 MHz P1 loop); the in+ term of the noise estimate falls to about 0.001 aF
+
+Review runs of 2026-12-23 (schematic, tt)
+-----------------------------------------
+
+Run with ``signoff sim`` at the typical corner on the schematic (no block is drawn), each transient 46
+cycles from power-up as every bench; mismatch off (``--samples 0``). The variants are patches under
+``tests/variants/`` that ``make variants`` (offset bench; ``VARIANT_BENCHES=channel`` for the channel
+bench) and ``make variants-linearity`` apply to copies of the tree under ``build/variants``; cells/ and
+benches/ stay as they are. Offsets are input-referred, in fF.
+
+- **R14, supply tone.** ``make supplytone`` (``signoff sim benches/sweeps.toml supplytone --corner tt``):
+  tone_ff = 1.365 fF peak at 100 Hz for 1 mV peak of ripple at 500.1 kHz. The four ripple phases read
+  0.531 / 1.598 / -0.007 / -1.078 fF at 0 / 90 / 180 / 270 deg; their mean, 0.261 fF, is the channel's
+  offset without ripple (0.265 below). R14's estimate, 0.76 fF per mV of supply difference between the
+  sampling instants, is about 1.5 fF for 1 mV peak: the same order. There is no limit on this figure; it is
+  a datasheet figure.
+- **R3, S1 injection term.** Offset bench (``make variant-base``, ``make variant-s1_2x``): 0.2647 fF with S1
+  at its drawn 1.2 um (dummy 0.6 um), 0.2162 fF with S1 at 2.4 um and its dummy at 1.2 um
+  (``tests/variants/s1_2x.patch``): -0.0485 fF. Channel bench (the same targets with
+  ``VARIANT_BENCHES=channel``): offset_ff 0.2354 and 0.1855 fF, -0.0500 fF (fs_pct 99.756 / 99.754 %). If
+  S1's residual charge grows with its width, the drawn S1 with its dummy contributes about -0.05 fF, within
+  the 0.15 fF that the architecture gives it.
+- **R4, 5 mV in series with the CM reference** (``tests/variants/cm_ref_5mv.patch``: 5 mV between VR and the
+  servo OTA's reference gate XMA). Offset bench: -0.8413 fF against 0.2647 fF, a move of -1.106 fF; the
+  review asks for less than 0.05 fF: **missed** by about 22x. e_mv moved from -0.89 to -5.89 mV; AOP at
+  P2A stayed at 1.1976 V while AON moved from 1.2001 to 1.1901 V. doc/design-notes.md gives the cause.
+- **R8, CM node started at VDD** (``tests/variants/vb_start_vdd.patch``: ``.ic`` on xdut.xcore.xcm.vb at
+  VDD). While the supply is still at 0 V the preset does not hold: VB enters the first clock at 1.93 V
+  against 1.04 V from the 0 V start (settled 0.843 V). Offset bench: 0.2209 fF against 0.2647 fF, -0.044
+  fF against the review's 0.02 fF: **missed** at the bench's read; with both starts run to 100 cycles the
+  difference falls under 0.02 fF about three cycles later, and both settle at 0.268 fF. Linearity
+  (``make variants-linearity``): inl_pct_fs 0.0231 % FS (settle_uv 98.6 uV) against 0.0164 % FS from the
+  0 V start (``signoff sim signoff/peacap.toml linearity --corner tt,slow,fast``, the same cells, 2026-12-23):
+  +0.0067 % FS against 0.02 % FS: **met**. doc/design-notes.md gives the cause and the longer runs.
