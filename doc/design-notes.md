@@ -172,8 +172,8 @@ from schematic simulations with `signoff sim` in working folders outside the rep
   at once and its integrating capacitor pushes X to -2.5 V, so VB enters the first clock at 1.93 V against
   1.04 V from the 0 V start (settled 0.843 V). Cause: VB's error reaches the output as a CM error (see the
   R4 note), and it decays by about 0.77 a cycle; at the pins the 5 us output filter adds its lag. Both
-  starts run to 100 cycles (ngspice on the offset deck that signoff wrote, tran to 200.5 us, saved in the
-  helper's run folder, not in the project): the pin averages differ by -0.048 fF in the cycle ending at
+  starts run to 100 cycles (ngspice on the offset deck that signoff wrote, tran to 200.5 us; these two runs
+  are not in the project): the pin averages differ by -0.048 fF in the cycle ending at
   95.9 us, -0.020 fF at 101.9 us, under 0.01 fF from 107.9 us, and both settle at 0.268 fF (+-0.003
   cycle to cycle); at the S/H output the difference is under 0.01 fF from 99.9 us. The bench's own check
   passed (settle_uv 71 uV, under 100 uV): 100 uV over two cycles does not bound a 0.02 fF (0.18 mV) error
