@@ -6,22 +6,40 @@ BENCH  ?= channel
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: demo check test signoff sim table pending crossings powerup supplytone variants variants-linearity clean
+KLAYOUT ?= klayout
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+.PHONY: demo check test layout extract layout-png signoff sim table pending crossings powerup supplytone variants variants-linearity clean
 
 ## demo: the whole channel at typical (channel bench), printing its figures
 demo:
 	signoff sim $(CONFIG) channel --corner tt
 
-## check: what CI runs: the project's tests, then the whole sign-off run
-check: test signoff
+## check: what CI runs: the project's tests, the core's layout, then the whole sign-off run of both configurations
+check: test extract signoff
+
+## layout: the core drawn by layout/core.py (build/layout/core.gds)
+layout:
+	$(KLAYOUT) -zz -r layout/core.py
+
+## extract: Magic's netlist of the core (signoff extract), its fingers joined by peacap/fingers.py
+extract: layout
+	signoff extract layout/magic.toml core
+	$(PYTHON) -m peacap.fingers build/extracted/core.spice build/layout/core_extracted.spice
+
+## layout-png: the committed picture of the core's layout (doc/core_layout.png)
+layout-png: layout
+	$(KLAYOUT) -zz -rd gds=build/layout/core.gds -rd png=doc/core_layout.png -r layout/png.py
 
 test:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
 	@echo "pending (signoff/pending):"; sed 's/^/  /' signoff/pending
-	@start=$$(date +%s); status=0; signoff run $(CONFIG) || status=$$?; \
-	echo "signoff run took $$(( $$(date +%s) - start )) s (R9)"; exit $$status
+	@start=$$(date +%s); status=0; signoff run signoff/core.toml || status=$$?; \
+	signoff run $(CONFIG) || status=$$?; \
+	echo "signoff runs took $$(( $$(date +%s) - start )) s (R9)"; exit $$status
 
 ## sim: one bench at one corner while designing, e.g. make sim BENCH=loop CORNER=slow
 sim:

@@ -24,7 +24,7 @@ C2 exn sns {5p-dc}
 
 .control
 set noaskquit
-save vdd outp outn exp exn sns xdut.shp xdut.shn xdut.aop xdut.aon xdut.vr xdut.p2a xdut.vctl xdut.xcore.xcm.vb i(vcf)
+save vdd outp outn exp exn sns xdut.shp xdut.shn xdut.aop xdut.aon xdut.vr xdut.p2a xdut.vctl xdut.xcore.xcm_vb i(vcf)
 
 * Run +dC, -dC, then +dC from an ideal supply (each tran makes a new plot, so results are kept as strings)
 foreach run 1 2 3
@@ -54,6 +54,12 @@ foreach run 1 2 3
   meas tran exp1 find v(exp) at=94.9u
   meas tran exn2 find v(exn) at=95.9u
   meas tran exn1 find v(exn) at=94.9u
+  let tp2a = 0
+  meas tran tp2a when v(xdut.p2a)=$&half fall=last
+  if tp2a < 94.4u
+    echo "channel bench: run $run has no fall of P2A in its last cycle"
+    quit 1
+  end
   meas tran aop_s find v(xdut.aop) when v(xdut.p2a)=$&half fall=last
   meas tran aon_s find v(xdut.aon) when v(xdut.p2a)=$&half fall=last
   meas tran vr_s find v(xdut.vr) when v(xdut.p2a)=$&half fall=last
@@ -70,7 +76,7 @@ foreach run 1 2 3
   if $run = 1
     meas tran tr_vctl_p2 find v(xdut.vctl) at=95.9u
     meas tran tr_vctl_p1 find v(xdut.vctl) at=94.9u
-    meas tran tr_vb find v(xdut.xcore.xcm.vb) at=95.9u
+    meas tran tr_vb find v(xdut.xcore.xcm_vb) at=95.9u
     meas tran tr_sns_p1 find v(sns) at=94.9u
     meas tran tr_aop_p1 find v(xdut.aop) at=94.9u
     meas tran tr_aon_p1 find v(xdut.aon) at=94.9u

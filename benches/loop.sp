@@ -22,6 +22,9 @@ Peacap loop bench: stability of the differential, common-mode and reference loop
 * replicas only sense the circuit, never load it. Against the kit model's vdss (--schematic, fast, mid swing)
 * the estimate read +9 mV (sinks), -1 (NMOS cascodes), +15 (PMOS cascodes), +50 (top sources): conservative.
 .param rdc=10G
+* 1 Tohm from every node to ground (100x the bench-only paths): with the extracted core the held-P2 full-scale
+* operating point at slow found no solution without it (gmin and source stepping failed)
+.options rshunt=1e12
 Vdd vdd 0 {vdd}
 Vcm vcm0 0 1.2
 Rvcm vcm0 vcm 10k
@@ -70,40 +73,40 @@ Rdc2 vr xc.inp {rdc}
 Rdc3 aop shp {rdc}
 Rdc4 aon shn {rdc}
 Eocm ocm 0 vol='2*v(vr) - (v(aop)+v(aon))/2'
-Rdc5 ocm xc.xcm.x {rdc}
-Ectl ctl 0 vol='v(xc.xcm.vb) + (v(aop)+v(aon))/2 - v(vr)'
+Rdc5 ocm xc.xcm_x {rdc}
+Ectl ctl 0 vol='v(xc.xcm_vb) + (v(aop)+v(aon))/2 - v(vr)'
 Rdc6 ctl vctln {rdc}
 * Cf at the corner: 12 bench copies of the core's unit cap_cmim, read by an AC current at 1 MHz
 Vcfl cfl 0 DC 0 AC 0
-XCL1 cfl 0 cap_cmim w=8.944u l=8.944u
-XCL2 cfl 0 cap_cmim w=8.944u l=8.944u
-XCL3 cfl 0 cap_cmim w=8.944u l=8.944u
-XCL4 cfl 0 cap_cmim w=8.944u l=8.944u
-XCL5 cfl 0 cap_cmim w=8.944u l=8.944u
-XCL6 cfl 0 cap_cmim w=8.944u l=8.944u
-XCL7 cfl 0 cap_cmim w=8.944u l=8.944u
-XCL8 cfl 0 cap_cmim w=8.944u l=8.944u
-XCL9 cfl 0 cap_cmim w=8.944u l=8.944u
-XCL10 cfl 0 cap_cmim w=8.944u l=8.944u
-XCL11 cfl 0 cap_cmim w=8.944u l=8.944u
-XCL12 cfl 0 cap_cmim w=8.944u l=8.944u
+XCL1 cfl 0 cap_cmim w=8.945u l=8.945u
+XCL2 cfl 0 cap_cmim w=8.945u l=8.945u
+XCL3 cfl 0 cap_cmim w=8.945u l=8.945u
+XCL4 cfl 0 cap_cmim w=8.945u l=8.945u
+XCL5 cfl 0 cap_cmim w=8.945u l=8.945u
+XCL6 cfl 0 cap_cmim w=8.945u l=8.945u
+XCL7 cfl 0 cap_cmim w=8.945u l=8.945u
+XCL8 cfl 0 cap_cmim w=8.945u l=8.945u
+XCL9 cfl 0 cap_cmim w=8.945u l=8.945u
+XCL10 cfl 0 cap_cmim w=8.945u l=8.945u
+XCL11 cfl 0 cap_cmim w=8.945u l=8.945u
+XCL12 cfl 0 cap_cmim w=8.945u l=8.945u
 * saturation replicas of the op-amp's sinks, cascodes and top sources (sizes as in cells/opamp.spice):
 * gate and bulk as the real device's, source = the real source + v(dvs), drain 1 V past the real source
 * (deep saturation); Vr_* carries the replica's drain current. Btmp gives the temperature for kT/q.
 Vdvs dvs 0 DC 0
 Btmp tmp 0 V=temper
 * mn1: fixed sink, AON side
-Erg_mn1 rg_mn1 0 vol='v(xc.xa.vbn)'
+Erg_mn1 rg_mn1 0 vol='v(xc.xa_vbn)'
 Ers_mn1 rs_mn1 0 vol='v(0) + v(dvs)'
 Erd_mn1 rdd_mn1 0 vol='v(0) + 1'
 Vr_mn1 rdd_mn1 rd_mn1 DC 0
-XR_mn1 rd_mn1 rg_mn1 rs_mn1 0 sg13_hv_nmos w=112.5u l=4u ng=9 m=1
+XR_mn1 rd_mn1 rg_mn1 rs_mn1 0 sg13_hv_nmos w=112.5u l=4u ng=10 m=1
 * mn2: fixed sink, AOP side
-Erg_mn2 rg_mn2 0 vol='v(xc.xa.vbn)'
+Erg_mn2 rg_mn2 0 vol='v(xc.xa_vbn)'
 Ers_mn2 rs_mn2 0 vol='v(0) + v(dvs)'
 Erd_mn2 rdd_mn2 0 vol='v(0) + 1'
 Vr_mn2 rdd_mn2 rd_mn2 DC 0
-XR_mn2 rd_mn2 rg_mn2 rs_mn2 0 sg13_hv_nmos w=112.5u l=4u ng=9 m=1
+XR_mn2 rd_mn2 rg_mn2 rs_mn2 0 sg13_hv_nmos w=112.5u l=4u ng=10 m=1
 * mn3: CM sink, AON side
 Erg_mn3 rg_mn3 0 vol='v(vctlg)'
 Ers_mn3 rs_mn3 0 vol='v(0) + v(dvs)'
@@ -117,27 +120,27 @@ Erd_mn4 rdd_mn4 0 vol='v(0) + 1'
 Vr_mn4 rdd_mn4 rd_mn4 DC 0
 XR_mn4 rd_mn4 rg_mn4 rs_mn4 0 sg13_hv_nmos w=18.75u l=2u ng=3 m=1
 * mn5: NMOS cascode, AON side
-Erg_mn5 rg_mn5 0 vol='v(xc.xa.vcn)'
-Ers_mn5 rs_mn5 0 vol='v(xc.xa.fp) + v(dvs)'
-Erd_mn5 rdd_mn5 0 vol='v(xc.xa.fp) + 1'
+Erg_mn5 rg_mn5 0 vol='v(xc.xa_vcn)'
+Ers_mn5 rs_mn5 0 vol='v(xc.xa_fp) + v(dvs)'
+Erd_mn5 rdd_mn5 0 vol='v(xc.xa_fp) + 1'
 Vr_mn5 rdd_mn5 rd_mn5 DC 0
 XR_mn5 rd_mn5 rg_mn5 rs_mn5 0 sg13_hv_nmos w=300u l=2u ng=30 m=1
 * mn6: NMOS cascode, AOP side
-Erg_mn6 rg_mn6 0 vol='v(xc.xa.vcn)'
-Ers_mn6 rs_mn6 0 vol='v(xc.xa.fn) + v(dvs)'
-Erd_mn6 rdd_mn6 0 vol='v(xc.xa.fn) + 1'
+Erg_mn6 rg_mn6 0 vol='v(xc.xa_vcn)'
+Ers_mn6 rs_mn6 0 vol='v(xc.xa_fn) + v(dvs)'
+Erd_mn6 rdd_mn6 0 vol='v(xc.xa_fn) + 1'
 Vr_mn6 rdd_mn6 rd_mn6 DC 0
 XR_mn6 rd_mn6 rg_mn6 rs_mn6 0 sg13_hv_nmos w=300u l=2u ng=30 m=1
 * mp5: PMOS cascode, AON side
-Erg_mp5 rg_mp5 0 vol='v(xc.xa.vcp)'
-Ers_mp5 rs_mp5 0 vol='v(xc.xa.dp) + v(dvs)'
-Erd_mp5 rdd_mp5 0 vol='v(xc.xa.dp) - 1'
+Erg_mp5 rg_mp5 0 vol='v(xc.xa_vcp)'
+Ers_mp5 rs_mp5 0 vol='v(xc.xa_dp) + v(dvs)'
+Erd_mp5 rdd_mp5 0 vol='v(xc.xa_dp) - 1'
 Vr_mp5 rdd_mp5 rd_mp5 DC 0
 XR_mp5 rd_mp5 rg_mp5 rs_mp5 vdd sg13_hv_pmos w=25u l=0.5u ng=5 m=1
 * mp6: PMOS cascode, AOP side
-Erg_mp6 rg_mp6 0 vol='v(xc.xa.vcp)'
-Ers_mp6 rs_mp6 0 vol='v(xc.xa.dn) + v(dvs)'
-Erd_mp6 rdd_mp6 0 vol='v(xc.xa.dn) - 1'
+Erg_mp6 rg_mp6 0 vol='v(xc.xa_vcp)'
+Ers_mp6 rs_mp6 0 vol='v(xc.xa_dn) + v(dvs)'
+Erd_mp6 rdd_mp6 0 vol='v(xc.xa_dn) - 1'
 Vr_mp6 rdd_mp6 rd_mp6 DC 0
 XR_mp6 rd_mp6 rg_mp6 rs_mp6 vdd sg13_hv_pmos w=25u l=0.5u ng=5 m=1
 * mp3: top source, AON side
@@ -200,7 +203,7 @@ foreach ph 1 2
     let op_aon_p{$ph}_s{$sen} = v(aon)
     let op_sns_p{$ph}_s{$sen} = v(sns)
     let op_vctl_p{$ph}_s{$sen} = v(vctln)
-    let op_vb_p{$ph}_s{$sen} = v(xc.xcm.vb)
+    let op_vb_p{$ph}_s{$sen} = v(xc.xcm_vb)
     let op_vr_p{$ph}_s{$sen} = v(vr)
     print op_aop_p{$ph}_s{$sen} op_aon_p{$ph}_s{$sen} op_sns_p{$ph}_s{$sen} op_vctl_p{$ph}_s{$sen} op_vb_p{$ph}_s{$sen} op_vr_p{$ph}_s{$sen}
     foreach lpi 1 2 3
@@ -346,34 +349,34 @@ foreach en 0 1 2
   let ut = 8.617333e-5*(v(tmp) + 273.15)
   let ipx = abs($ip_mn1)
   let imx = abs(i(vr_mn1))
-  let sat_mn1_{$e}_mv = 1e3*((v(xc.xa.fp)) - (ipx + imx)/(abs(ipx - imx)/2e-3) - ut)
+  let sat_mn1_{$e}_mv = 1e3*((v(xc.xa_fp)) - (ipx + imx)/(abs(ipx - imx)/2e-3) - ut)
   let ipx = abs($ip_mn2)
   let imx = abs(i(vr_mn2))
-  let sat_mn2_{$e}_mv = 1e3*((v(xc.xa.fn)) - (ipx + imx)/(abs(ipx - imx)/2e-3) - ut)
+  let sat_mn2_{$e}_mv = 1e3*((v(xc.xa_fn)) - (ipx + imx)/(abs(ipx - imx)/2e-3) - ut)
   let ipx = abs($ip_mn3)
   let imx = abs(i(vr_mn3))
-  let sat_mn3_{$e}_mv = 1e3*((v(xc.xa.fp)) - (ipx + imx)/(abs(ipx - imx)/2e-3) - ut)
+  let sat_mn3_{$e}_mv = 1e3*((v(xc.xa_fp)) - (ipx + imx)/(abs(ipx - imx)/2e-3) - ut)
   let ipx = abs($ip_mn4)
   let imx = abs(i(vr_mn4))
-  let sat_mn4_{$e}_mv = 1e3*((v(xc.xa.fn)) - (ipx + imx)/(abs(ipx - imx)/2e-3) - ut)
+  let sat_mn4_{$e}_mv = 1e3*((v(xc.xa_fn)) - (ipx + imx)/(abs(ipx - imx)/2e-3) - ut)
   let ipx = abs($ip_mn5)
   let imx = abs(i(vr_mn5))
-  let sat_mn5_{$e}_mv = 1e3*((v(aon)-v(xc.xa.fp)) - (ipx + imx)/(abs(ipx - imx)/2e-3) - ut)
+  let sat_mn5_{$e}_mv = 1e3*((v(aon)-v(xc.xa_fp)) - (ipx + imx)/(abs(ipx - imx)/2e-3) - ut)
   let ipx = abs($ip_mn6)
   let imx = abs(i(vr_mn6))
-  let sat_mn6_{$e}_mv = 1e3*((v(aop)-v(xc.xa.fn)) - (ipx + imx)/(abs(ipx - imx)/2e-3) - ut)
+  let sat_mn6_{$e}_mv = 1e3*((v(aop)-v(xc.xa_fn)) - (ipx + imx)/(abs(ipx - imx)/2e-3) - ut)
   let ipx = abs($ip_mp5)
   let imx = abs(i(vr_mp5))
-  let sat_mp5_{$e}_mv = 1e3*((v(xc.xa.dp)-v(aon)) - (ipx + imx)/(abs(ipx - imx)/2e-3) - ut)
+  let sat_mp5_{$e}_mv = 1e3*((v(xc.xa_dp)-v(aon)) - (ipx + imx)/(abs(ipx - imx)/2e-3) - ut)
   let ipx = abs($ip_mp6)
   let imx = abs(i(vr_mp6))
-  let sat_mp6_{$e}_mv = 1e3*((v(xc.xa.dn)-v(aop)) - (ipx + imx)/(abs(ipx - imx)/2e-3) - ut)
+  let sat_mp6_{$e}_mv = 1e3*((v(xc.xa_dn)-v(aop)) - (ipx + imx)/(abs(ipx - imx)/2e-3) - ut)
   let ipx = abs($ip_mp3)
   let imx = abs(i(vr_mp3))
-  let sat_mp3_{$e}_mv = 1e3*((v(vdd)-v(xc.xa.dp)) - (ipx + imx)/(abs(ipx - imx)/2e-3) - ut)
+  let sat_mp3_{$e}_mv = 1e3*((v(vdd)-v(xc.xa_dp)) - (ipx + imx)/(abs(ipx - imx)/2e-3) - ut)
   let ipx = abs($ip_mp4)
   let imx = abs(i(vr_mp4))
-  let sat_mp4_{$e}_mv = 1e3*((v(vdd)-v(xc.xa.dn)) - (ipx + imx)/(abs(ipx - imx)/2e-3) - ut)
+  let sat_mp4_{$e}_mv = 1e3*((v(vdd)-v(xc.xa_dn)) - (ipx + imx)/(abs(ipx - imx)/2e-3) - ut)
   print sat_mn1_{$e}_mv sat_mn2_{$e}_mv sat_mn3_{$e}_mv sat_mn4_{$e}_mv sat_mn5_{$e}_mv sat_mn6_{$e}_mv sat_mp5_{$e}_mv sat_mp6_{$e}_mv sat_mp3_{$e}_mv sat_mp4_{$e}_mv
 * -- each margin must be a number within +-5 V (a replica with no gms, or an operating point lost, fails)
   let okx = abs(sat_mn1_{$e}_mv) lt 5000

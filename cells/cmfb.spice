@@ -48,7 +48,4 @@ XMB VB X ST ST sg13_hv_pmos w=40u l=5u ng=4 m=1      ; input on X (inverting for
 XMC VBD VBD VSS VSS sg13_hv_nmos w=8u l=16u ng=1 m=1 ; mirror diode: long and large so its mismatch is small against the PMOS gm
 XMD VB VBD VSS VSS sg13_hv_nmos w=8u l=16u ng=1 m=1  ; mirror output
 
-* Wire loads
-XCW1 VCTL VSS cparasitic c=10f
-XCW2 X VSS cparasitic c=10f
 .ends cmfb

@@ -10,22 +10,22 @@ XA VDD VSS INP INMG AOP AON VCTLG IOPA opamp
 XCM VDD VSS VR AOP AON P1 P1B P2 P2B IOPA VCTLN cmfb
 
 * Feedback capacitor: 12 units, top plates on SNS, bottom plates on CFX, which is always driven
-XCF1 SNS CFX cap_cmim w=8.944u l=8.944u    ; unit 120 fF; 12 units set full scale: 4*Vexc*100f/1.44p = 0.92 V at tt
-XCF2 SNS CFX cap_cmim w=8.944u l=8.944u
-XCF3 SNS CFX cap_cmim w=8.944u l=8.944u
-XCF4 SNS CFX cap_cmim w=8.944u l=8.944u
-XCF5 SNS CFX cap_cmim w=8.944u l=8.944u
-XCF6 SNS CFX cap_cmim w=8.944u l=8.944u
-XCF7 SNS CFX cap_cmim w=8.944u l=8.944u
-XCF8 SNS CFX cap_cmim w=8.944u l=8.944u
-XCF9 SNS CFX cap_cmim w=8.944u l=8.944u
-XCF10 SNS CFX cap_cmim w=8.944u l=8.944u
-XCF11 SNS CFX cap_cmim w=8.944u l=8.944u
-XCF12 SNS CFX cap_cmim w=8.944u l=8.944u
+XCF1 SNS CFX cap_cmim w=8.945u l=8.945u    ; unit 120 fF; 12 units set full scale: 4*Vexc*100f/1.44p = 0.92 V at tt
+XCF2 SNS CFX cap_cmim w=8.945u l=8.945u
+XCF3 SNS CFX cap_cmim w=8.945u l=8.945u
+XCF4 SNS CFX cap_cmim w=8.945u l=8.945u
+XCF5 SNS CFX cap_cmim w=8.945u l=8.945u
+XCF6 SNS CFX cap_cmim w=8.945u l=8.945u
+XCF7 SNS CFX cap_cmim w=8.945u l=8.945u
+XCF8 SNS CFX cap_cmim w=8.945u l=8.945u
+XCF9 SNS CFX cap_cmim w=8.945u l=8.945u
+XCF10 SNS CFX cap_cmim w=8.945u l=8.945u
+XCF11 SNS CFX cap_cmim w=8.945u l=8.945u
+XCF12 SNS CFX cap_cmim w=8.945u l=8.945u
 
 * Test capacitors: Q = +-Vexc*120 fF, the same as 60 fF of imbalance
-XCTP SNS TDP cap_cmim w=8.944u l=8.944u    ; Ct+ driven by TDP (follows EXP when TSTP is high)
-XCTN SNS TDN cap_cmim w=8.944u l=8.944u    ; Ct- driven by TDN (follows EXN when TSTN is high)
+XCTP SNS TDP cap_cmim w=8.945u l=8.945u    ; Ct+ driven by TDP (follows EXP when TSTP is high)
+XCTN SNS TDN cap_cmim w=8.945u l=8.945u    ; Ct- driven by TDN (follows EXN when TSTN is high)
 
 * Auto-zero switches
 XS1 AOP P1A SNS VSS sg13_hv_nmos w=1.2u l=0.45u     ; S1: seals SNS when P1A falls; small for its trapped charge (R3), 1.2u for ~2 kohm:
@@ -43,25 +43,19 @@ XCH INP VSS cap_cmim w=25.8u l=25.8u                ; 1 pF hold for in+; the op-
 
 * AON dummy load: Cf in series with ~13 pF at SNS puts ~1.3 pF on AOP in P2, so 11 units, held at VR in P1
 * and joined to AON in P2 like CFX, load AON alike (R5)
-XCD1 DMX VSS cap_cmim w=8.944u l=8.944u
-XCD2 DMX VSS cap_cmim w=8.944u l=8.944u
-XCD3 DMX VSS cap_cmim w=8.944u l=8.944u
-XCD4 DMX VSS cap_cmim w=8.944u l=8.944u
-XCD5 DMX VSS cap_cmim w=8.944u l=8.944u
-XCD6 DMX VSS cap_cmim w=8.944u l=8.944u
-XCD7 DMX VSS cap_cmim w=8.944u l=8.944u
-XCD8 DMX VSS cap_cmim w=8.944u l=8.944u
-XCD9 DMX VSS cap_cmim w=8.944u l=8.944u
-XCD10 DMX VSS cap_cmim w=8.944u l=8.944u
-XCD11 DMX VSS cap_cmim w=8.944u l=8.944u
+XCD1 DMX VSS cap_cmim w=8.945u l=8.945u
+XCD2 DMX VSS cap_cmim w=8.945u l=8.945u
+XCD3 DMX VSS cap_cmim w=8.945u l=8.945u
+XCD4 DMX VSS cap_cmim w=8.945u l=8.945u
+XCD5 DMX VSS cap_cmim w=8.945u l=8.945u
+XCD6 DMX VSS cap_cmim w=8.945u l=8.945u
+XCD7 DMX VSS cap_cmim w=8.945u l=8.945u
+XCD8 DMX VSS cap_cmim w=8.945u l=8.945u
+XCD9 DMX VSS cap_cmim w=8.945u l=8.945u
+XCD10 DMX VSS cap_cmim w=8.945u l=8.945u
+XCD11 DMX VSS cap_cmim w=8.945u l=8.945u
 XD2 DMX P1 VR VSS sg13_hv_nmos w=2u l=0.45u         ; as S2
 XD3N DMX P2 AON VSS sg13_hv_nmos w=2u l=0.45u       ; as S3
 XD3P DMX P2B AON VDD sg13_hv_pmos w=4u l=0.45u
 
-* Wire loads
-XCW1 SNS VSS cparasitic c=30f          ; summing node: Cf array and switches
-XCW2 CFX VSS cparasitic c=30f
-XCW3 AOP VSS cparasitic c=40f          ; outputs run to the S/H
-XCW4 AON VSS cparasitic c=40f
-XCW5 INP VSS cparasitic c=10f
 .ends core

@@ -26,8 +26,9 @@ XMP2 FN INM TAIL TAIL sg13_hv_pmos w=160u l=0.5u ng=16 m=1   ; input (-), drawn 
 XCH2 INP VSS cap_cmim w=44.7u l=44.7u                        ; 3 pF more hold on INP (with the core's 1 pF): INP follows TAIL and FP 4x less in P2
 
 * Folding sinks: 75 uA fixed + 25 uA under common-mode control = 100 uA each (130 uA at fast)
-XMN1 FP VBN VSS VSS sg13_hv_nmos w=112.5u l=4u ng=9 m=1       ; 7.5 units of the VBN diode: 75 uA; L=4u for output resistance
-XMN2 FN VBN VSS VSS sg13_hv_nmos w=112.5u l=4u ng=9 m=1       ; 75 uA, own instance (matching)
+XMN1 FP VBN VSS VSS sg13_hv_nmos w=112.5u l=4u ng=10 m=1      ; 7.5 units of the VBN diode: 75 uA; L=4u for output resistance;
+*                                                              10 fingers: drawn as two halves of 5 in common centroid with XMN2
+XMN2 FN VBN VSS VSS sg13_hv_nmos w=112.5u l=4u ng=10 m=1      ; 75 uA, own instance (matching)
 XMN3 FP VCTL VSS VSS sg13_hv_nmos w=18.75u l=2u ng=3 m=1     ; CM control: 25 uA at the unit's density (its vdsat as the sinks'); L=2u keeps its gate (VCTL) small
 XMN4 FN VCTL VSS VSS sg13_hv_nmos w=18.75u l=2u ng=3 m=1     ; CM control, other side
 
@@ -41,8 +42,4 @@ XMP6 AOP VCP DN VDD sg13_hv_pmos w=25u l=0.5u ng=5 m=1       ; PMOS cascode
 XMP3 DP IOPA VDD VDD sg13_hv_pmos w=25u l=2u ng=5 m=1        ; top source 5 x 10 uA = 50 uA
 XMP4 DN IOPA VDD VDD sg13_hv_pmos w=25u l=2u ng=5 m=1        ; top source, own instance
 
-* Wire loads
-XCW1 FP VSS cparasitic c=20f                                 ; folding node wiring
-XCW2 FN VSS cparasitic c=20f
-XCW3 TAIL VSS cparasitic c=15f
 .ends opamp

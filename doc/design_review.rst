@@ -110,8 +110,10 @@ given with each figure. Where a finding is still open, its row in ``signoff/pend
      - once drawn, the loop rows would still probe a schematic copy of the core
      - serious
      - the loop breaks (INMG, VCTLN, VCTLG) are pins of core; the channel joins them, the loop bench probes them
-     - loop bench instantiates core itself
-     - shown on the schematic; the extracted core is not drawn yet (pending core_layout)
+     - loop bench instantiates core itself; coreloop bench (signoff/core.toml) holds the drawn core alone
+     - closed on the extracted core (2026-12-23): loop bench at tt/slow/fast, pm_dm_p1 58.86-60.35, pm_dm_p2
+       88.75-89.58, pm_cm_p1 69.90-71.43, pm_cm_p2 89.95-90.20 deg; coreloop pm_dm_p2 85.89-86.71 deg, reset
+       phase with the sensor open 58.33-59.78 deg (``signoff sim``, extracted core with joined fingers)
    * - Case 1
      - the plan's CM loop had no integral action
      - serious

@@ -70,7 +70,7 @@ SH_SHARE_WEIGHT = 2.04  # kT/Cs multiples per side at the S/H's period-mean outp
 CMIM_F_PER_UM2 = 1.5e-15  # cap_cmim typical area density (kit model, cap_carea)
 CMIM_F_PER_UM = 40e-18    # and its perimeter term (CJSW)
 CF_UNITS = 12
-UNIT_UM = 8.944
+UNIT_UM = 8.945
 
 # servo step run: clocked held-phase circuit from a supply ramp
 RAMP_S = 2e-6                 # VDD and VCM ramp from 0
@@ -147,7 +147,7 @@ def probe_nodes(circuit):
         raise NoiseError("the loop circuit has no DM probe Vpdm")
     if not re.search(r"(?im)^vpcm\s", circuit):
         raise NoiseError("the loop circuit has no CM probe Vpcm")
-    vb = re.search(r"(?i)v\((xc\.[\w.]*\bvb)\)", circuit)
+    vb = re.search(r"(?i)v\((xc\.\w*?vb)\)", circuit)
     if not vb:
         raise NoiseError("the loop circuit names no CM servo node v(xc....vb)")
     return dm[1].lower(), dm[2].lower(), vb[1].lower()
@@ -507,11 +507,11 @@ def sh_capacitors(netlist):
 
 
 def in_plus_hold(netlist):
-    """C_h (farads, typical density): every cap_cmim XCH... on INP (the core's hold and the op-amp's own);
-    at least one must be found."""
-    holds = list(re.finditer(r"(?im)^(XCH\w*)\s+INP\s+\S+\s+cap_cmim\b.*$", netlist))
+    """C_h (farads, typical density): every cap_cmim with its top plate on INP (the core's hold and the op-amp's
+    own), in the schematic or the extracted core; at least one must be found."""
+    holds = list(re.finditer(r"(?im)^(X\w*)\s+INP\s+\S+\s+cap_cmim\b.*$", netlist))
     if not holds:
-        raise NoiseError("found no in+ hold capacitor (XCH... INP ... cap_cmim) in the netlist")
+        raise NoiseError("found no in+ hold capacitor (X... INP ... cap_cmim) in the netlist")
     return sum(_cmim_size(hold.group(0), hold.group(1)) for hold in holds)
 
 

@@ -7,7 +7,7 @@ from dataclasses import dataclass, replace
 
 import pytest
 
-from benchscript import control_block, printed, run, stop_at
+from benchscript import NUMBER, control_block, printed, run, stop_at
 
 P2A_FALL = 95.926e-6   # P2A's last fall through VDD/2 in the synthetic circuit (5.924 us + 45 periods + 2 ns)
 
@@ -51,7 +51,7 @@ def readout_circuit(decoder, runs, cf_pf=1.44, absent=(), p2a_on="1", extra=""):
         "aop": f"1.44 + 1e-6*{per_run(runs, 'cm_uv')} + 1e3*(time - {P2A_FALL!r})",
         "aon": f"0.94 + 1e-6*{per_run(runs, 'cm_uv')} + 1e3*(time - {P2A_FALL!r})",
         "vctl": "1.5 + 0.1*v(sq)",
-        "vb": "0.8",
+        "xcm_vb": "0.8",
     }
     node = {name: f"B{name} {name}{'_absent' if name in absent else ''} 0 V = {expr}"
             for name, expr in lines.items()}
@@ -65,12 +65,9 @@ Vsq sq 0 PULSE(-1 1 5u 1n 1n 999n 2u)
 {node['sns']}
 {node['outp']}
 {node['outn']}
-{cf_probe(cf_pf)}* The channel's internal nodes
-.subckt cm
-{node['vb']}
-.ends
+{cf_probe(cf_pf)}* The channel's internal nodes (the core as extracted: flat, the servo's VB named xcm_vb)
 .subckt core
-Xcm cm
+{node['xcm_vb']}
 .ends
 .subckt syn r1 r2 r3 sq
 {node['shp']}
@@ -183,8 +180,6 @@ def test_channel_stopping_early_in_run_2_fails(tmp_path):
     assert printed(log, "fs_pct") is None
 
 
-@pytest.mark.xfail(strict=True, reason="channel.sp: when P2A's last fall cannot be found in run 2, cm_err_uv is "
-                   "printed from run 1 alone (the comparison with the empty run-2 string fails and is skipped)")
 def test_channel_withholds_cm_error_when_a_run_has_no_p2a_fall(tmp_path):
     code, log = channel(tmp_path, CHANNEL, p2a_on="(1 - v(r2))")
     assert code != 0 or printed(log, "cm_err_uv") is None
@@ -319,19 +314,11 @@ Boutn {outn} 0 V = 1.2 - v(od)/2
 {cf_probe(cf_pf)}{extra}"""
 
 
-def printed_vector(log, name):
-    """The values of a vector that the script printed as a table: its first page, the rows that fill
-    the vector's column (ngspice prints the plot's scale, time, beside it)."""
-    header = re.search(rf"(?m)^Index\s.*\b{name}\b.*$", log)
-    assert header, f"no table of {name} printed"
-    column = header.group(0).split().index(name)
-    values = []
-    for line in log[header.end():].splitlines()[2:]:
-        row = line.split()
-        if len(row) <= column or not row[0].isdigit():
-            break
-        values.append(float(row[column]))
-    return values
+def printed_offsets(log):
+    """The four offsets (fF) that the supply-tone script echoes on one line."""
+    line = re.search(rf"(?m)^offsets at 0 90 180 270 deg in fF:((?:\s+{NUMBER}){{4}})\s*$", log)
+    assert line, "no line of the four offsets printed"
+    return [float(v) for v in line.group(1).split()]
 
 
 OFFSETS_FF = (0.9, -0.2, 0.3, 0.6)          # ((0.9 - 0.3)/2, (-0.2 - 0.6)/2) = (0.3, -0.4): 0.5 fF
@@ -340,7 +327,7 @@ OFFSETS_FF = (0.9, -0.2, 0.3, 0.6)          # ((0.9 - 0.3)/2, (-0.2 - 0.6)/2) = 
 def test_supplytone_reads_a_known_tone(tmp_path):
     code, log = run(tmp_path, supplytone_circuit(OFFSETS_FF), control_block("supplytone.sp"))
     assert code == 0, log
-    assert printed_vector(log, "offs_ff") == pytest.approx(OFFSETS_FF, abs=1e-3)
+    assert printed_offsets(log) == pytest.approx(OFFSETS_FF, abs=1e-3)
     assert printed(log, "tone_ff") == pytest.approx(0.5, abs=1e-3)
 
 
@@ -382,9 +369,6 @@ def test_supplytone_stopping_early_in_the_270_deg_run_fails(tmp_path):
     assert printed(log, "tone_ff") is None
 
 
-@pytest.mark.xfail(strict=True, reason="supplytone.sp: a run whose outd cannot be read leaves ov[k] at its "
-                   "initial value k (vector(4) is 0, 1, 2, 3); without OUTN the bench prints tone_ff = 154 fF "
-                   "and exits 0")
 def test_supplytone_without_the_outn_node_gives_no_tone(tmp_path):
     code, log = run(tmp_path, supplytone_circuit(OFFSETS_FF, absent=("outn",)), control_block("supplytone.sp"))
     assert code != 0 or printed(log, "tone_ff") is None

@@ -265,7 +265,7 @@ def test_servo_circuit_clocks_the_loop_bench():
 
 def test_probe_nodes_and_missing_probe():
     circuit = noise.circuit_from_loop_deck((ROOT / "benches/loop.sp").read_text())
-    assert noise.probe_nodes(circuit) == ("sns", "inmg", "xc.xcm.vb")
+    assert noise.probe_nodes(circuit) == ("sns", "inmg", "xc.xcm_vb")
     with pytest.raises(noise.NoiseError, match="Vpdm"):
         noise.probe_nodes(re.sub(r"(?im)^Vpdm .*$", "", circuit))
 
@@ -276,6 +276,8 @@ def test_in_plus_hold_read_from_netlist():
     both = text + "XCH2 INP VSS cap_cmim w=44.7u l=44.7u\n"
     assert noise.in_plus_hold(both) == pytest.approx(
         1.5e-15 * (25.8 ** 2 + 44.7 ** 2) + 40e-18 * 4 * (25.8 + 44.7), rel=1e-9)
+    extracted = "X52 inp VSS cap_cmim l=44.7u w=44.7u\nX5 inp P1EB inp VSS sg13_hv_nmos w=0.3u l=0.45u\n"
+    assert noise.in_plus_hold(extracted) == pytest.approx(1.5e-15 * 44.7 ** 2 + 40e-18 * 4 * 44.7, rel=1e-9)
     with pytest.raises(noise.NoiseError, match="found no"):
         noise.in_plus_hold("XCHP SHP VR cap_cmim w=25.82u l=25.82u\n")
     with pytest.raises(noise.NoiseError, match="cannot read"):

@@ -200,3 +200,32 @@ from schematic simulations with `signoff sim` in working folders outside the rep
   measured P1 crossover.
 - **The held-P1 noise at SNS rose from 4.8e-9 to 7.3e-9 V^2** when the held-P1 runs took P1E low (INP
   floating on its 1 pF hold, the state when S1 opens). Not yet separated; n_p1 is now the largest part.
+
+## Core layout (layout/core.py) and the extracted core
+- **A failed layout script exited 0.** klayout -zz -r turns `raise SystemExit("...")` into a silent exit
+  with status 0, so a stopped script looked like a built GDS. Fix: the script raises RuntimeError, which
+  KLayout reports and exits 1 on.
+- **First DRC (2026-12-23): off-grid shapes, TopMetal1 notches, Metal4 area, NWell enclosure.** Cause: the
+  8.944 um unit and computed positions were off the 5 nm grid; TopMetal1 bridges narrower than the unit
+  plates left 1.33 um diagonal notches; one-riser tracks were 0.12 um^2; the tap well started 0.5 um
+  below its ntap. Fix: every coordinate snapped to 5 nm and the unit drawn (and simulated) at 8.945 um;
+  bridges overlap the plates by 1 um; tracks at least 0.8 um long; wells 1 um around their taps.
+- **Bridges above bridges.** Full-width TopMetal1 bridges (SNS) ran over the Metal5 bridges (CFX). Fix:
+  2 um bridges, the TopMetal1 one above each edge's middle and the Metal5 one below; only dummies keep
+  full bridges. Magic still puts about 2.75 fF from each unit's top plate to its own bottom plate beyond the
+  MIM (33 fF SNS-CFX over 12 units, 3.3 and 2.8 fF on the test units), the same share on every unit, so
+  the test ratio keeps and full scale reads about 2.3 % low (channel fs_pct 97.40 % at tt, extracted).
+- **Magic's netlist ran the channel 5x slower.** It extracts each finger as a device (196 MOS against the
+  schematic's 55): the channel bench took 32 CPU-minutes at tt against about 6.5 a run on the schematic.
+  Fix: peacap/fingers.py joins each device's parallel fingers (summed width and junction areas, ng, the
+  finger's pre_layout=0); signoff's `extracted` key checks it against the schematic and Magic's
+  capacitance. The first version dropped pre_layout=0, which turned the model's own layout estimates back
+  on; it now copies the finger's other parameters.
+- **The held-P2 full-scale operating point at slow found no solution** on the extracted core (loop and
+  coreloop benches: gmin and source stepping failed at AOP = VR + FS; itl1, gminsteps and gmin did not
+  help). Fix: `.options rshunt=1e12` in both decks (100x the 10 Gohm bench-only paths); the margins moved by
+  under 0.2 deg (slow: pm_dm_p1 60.23 against 60.19 with rshunt 1e13 and gmin 1e-13).
+- **The loop bench as coreloop could not hold core_pm on the drawn core.** With bias, vref, S/H and
+  filter listed as schematic cells in core.toml, signoff judged the row "met on the schematic", a
+  failure. Fix: benches/coreloop.sp holds the core alone, with bench sources for its bias (10 uA) and VR
+  (1.2 V through 50 ohm and 15 pF), the S/H's 0.5 pF per side in the amplify phase, and the sensor.
