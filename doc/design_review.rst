@@ -160,3 +160,22 @@ benches/ stay as they are. Offsets are input-referred, in fF.
   (``make variants-linearity``): inl_pct_fs 0.0231 % FS (settle_uv 98.6 uV) against 0.0164 % FS from the
   0 V start (``signoff sim signoff/peacap.toml linearity --corner tt,slow,fast``, the same cells, 2026-12-23):
   +0.0067 % FS against 0.02 % FS: **met**. doc/design-notes.md gives the cause and the longer runs.
+
+Extracted-core runs of 2026-12-23 (tt unless named)
+---------------------------------------------------
+
+The core drawn by ``layout/core.py``, extracted by Magic (capacitance only) with its fingers joined
+(``peacap/fingers.py``), inside the schematic of every other block; ``signoff sim`` one bench at a time.
+
+- **coreloop** (``signoff sim signoff/core.toml coreloop --corner tt,slow,fast``): pm_dm_p2 86.44 / 85.89 /
+  86.71 deg, reset phase with the sensor open (pm_dm_p1_s0) 59.18 / 59.78 / 58.33 deg at tt / slow / fast.
+- **loop** (``signoff sim signoff/peacap.toml loop --corner tt,slow,fast``): pm_dm_p1 58.86-60.35,
+  pm_dm_p2 88.75-89.58, pm_cm_p1 69.90-71.43, pm_cm_p2 89.95-90.20, pm_vref 87.41-87.72 deg.
+- **channel**, first layout, fingers joined without pre_layout=0: fs_pct 97.40 % (Magic's 2.75 fF a unit
+  beyond each MIM plate, alike on every unit), offset_ff 1.97 fF, cm_err_uv +7032 (R5, R4).
+- **offset, mismatch off** (``--samples 0``): attempt 1 (pre_layout=0 restored) 1.65 fF, e_mv 3.89, AOP at
+  P2A 3.6 mV below VR; attempt 2 (the quiet nets SNS, INP, INMG, X, XPB, XNB, XPT, XNT keep a free track
+  level and riser slot on each side) 0.89 fF, e_mv 1.44, AOP 2.6 mV below VR; the schematic read 0.265 fF.
+  The offset row is pending (``peacap:spec:offset``).
+- **noise** (``signoff sim signoff/peacap.toml noise --corner tt``): 10.03 aF, dynamic range 76.96 dB
+  (estimate from .noise plus sampled kT/C).
