@@ -5,6 +5,8 @@
 # every bar rises on Metal3 at its own x to its net's Metal4 track over the rows; the capacitors
 # sit above the rows, Cf and the test units in one common-centroid array ringed by dummy units.
 # Run: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py [-rd out=FILE]
+import os
+
 import pya
 
 OUT = globals().get("out", "build/layout/core.gds")
@@ -78,7 +80,7 @@ def mos(kind, x, ya, w, l, ng, d, g, s):
     above it, fingers joined by a poly bar with contacts under the S bar. Returns the cell's right edge."""
     bb, cell = pcell(kind, x, ya, w=f"{w}u", l=f"{l}u", ng=ng)
     if DEBUG: print(kind, w, l, ng, d, g, s, bb)
-    strips = [b for b in shapes_of(cell, "Metal1", x, ya)]
+    strips = shapes_of(cell, "Metal1", x, ya)
     gates = [b for b in shapes_of(cell, "GatPoly", x, ya)]
     act_right = max(b.right for b in shapes_of(cell, "Activ", x, ya))
     wf = w / ng
@@ -177,7 +179,6 @@ box("ThickGateOx", -1.0, -0.6, width + 1.0, trans_top + 0.6)
 # ---- capacitors: cap_cmim PCells; Metal5 is the bottom plate, TopMetal1 the top (PLUS, first in the schematic)
 CUNIT = 8.945    # 120 fF unit (on the 5 nm grid)
 PGAP = 3.4       # between unit plates: room for a TopVia1 1.3 um clear of MIM
-caps_fixed = []  # pins whose Metal4 wire is drawn here; the riser starts at (x, y)
 
 
 def cap(x, y, size, topnet, botnet, tabs=True):
@@ -400,7 +401,6 @@ for net in PORTS:
 
 # ---- flatten the PCells (one cell, as the kit's deck and Magic read it) and write
 top.flatten(True)
-import os
 os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
 ly.write(OUT)
 bb = top.dbbox()
