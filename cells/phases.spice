@@ -80,6 +80,7 @@ XBA1P sa_n sa_q VDD VDD sg13_hv_pmos w=0.6u l=0.4u ng=1 m=1   $ buffer: the gate
 XBA1N sa_n sa_q VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1  $
 XBA2P a2 sa_n VDD VDD sg13_hv_pmos w=1.2u l=0.4u ng=1 m=1     $ drives two NANDs and the next stage
 XBA2N a2 sa_n VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1    $
+XCA2 a2 VSS cap_cmim w=4.5u l=4.5u                            $ ~30 fF: holds a2 within 100 mV of the rails against the NANDs' Miller kick
 
 * Delay b by ~7 ns (DB, sets p2a_lead and the P1->P2 gap): b1 = b delayed
 XDBP db_r b VDD VDD sg13_hv_pmos w=0.6u l=0.4u ng=1 m=1       $ drives RB; on-resistance << RB
@@ -100,6 +101,7 @@ XBB1P sb_n sb_q VDD VDD sg13_hv_pmos w=0.6u l=0.4u ng=1 m=1   $ buffer: the gate
 XBB1N sb_n sb_q VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1  $
 XBB2P b1 sb_n VDD VDD sg13_hv_pmos w=1.2u l=0.4u ng=1 m=1     $ drives two NANDs and the next stage
 XBB2N b1 sb_n VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1    $
+XCB1 b1 VSS cap_cmim w=4.5u l=4.5u                            $ ~30 fF: as a2's
 
 * Decode the drive nodes s = not(phase)
 * P1E: s_e = nand(a, a2): falls with a, rises with a2
@@ -134,16 +136,14 @@ XLQN exq exn VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1     $ minimum
 XGXP s_x exq VDD VDD sg13_hv_pmos w=1.2u l=0.4u ng=1 m=1      $ drives the EX output stage
 XGXN s_x exq VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1     $
 
-* Drive the pins: s -> TG -> t -> X ; s -> inverter -> c -> XB ; weak keeper pair t<->c
+* Drive the pins: s -> TG -> t -> X ; s -> inverter -> c -> XB ; weak keeper pair t<->c where the TG is
+* twice the keeper (P1, P2, P2A, EX). P1E and P1A have none: there a minimum TG against an equal keeper
+* made a slow tug-of-war and snap at every edge, where long runs at slow stopped ('timestep too small')
 * P1E / P1EB (30 fF each)
 XOETN s_e VDD t_e VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1    $ always-on TG: matches the inverter's delay
 XOETP s_e VSS t_e VDD sg13_hv_pmos w=0.3u l=0.4u ng=1 m=1     $
 XOECP c_e s_e VDD VDD sg13_hv_pmos w=0.6u l=0.4u ng=1 m=1     $ complement-side inverter
 XOECN c_e s_e VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1    $
-XOEK1P c_e t_e VDD VDD sg13_hv_pmos w=0.3u l=0.4u ng=1 m=1    $ weak keeper pair on t/c: aligns their crossings
-XOEK1N c_e t_e VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1   $
-XOEK2P t_e c_e VDD VDD sg13_hv_pmos w=0.3u l=0.4u ng=1 m=1    $
-XOEK2N t_e c_e VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1   $
 XOEXP P1E t_e VDD VDD sg13_hv_pmos w=0.6u l=0.4u ng=1 m=1     $ 30 fF load: ~1 ns edges
 XOEXN P1E t_e VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1    $
 XOEBP P1EB c_e VDD VDD sg13_hv_pmos w=0.6u l=0.4u ng=1 m=1    $ equal to the true side
@@ -153,10 +153,6 @@ XOATN s_a VDD t_a VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1    $ always-on TG
 XOATP s_a VSS t_a VDD sg13_hv_pmos w=0.3u l=0.4u ng=1 m=1     $
 XOACP c_a s_a VDD VDD sg13_hv_pmos w=0.6u l=0.4u ng=1 m=1     $ complement-side inverter
 XOACN c_a s_a VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1    $
-XOAK1P c_a t_a VDD VDD sg13_hv_pmos w=0.3u l=0.4u ng=1 m=1    $ weak keeper
-XOAK1N c_a t_a VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1   $
-XOAK2P t_a c_a VDD VDD sg13_hv_pmos w=0.3u l=0.4u ng=1 m=1    $
-XOAK2N t_a c_a VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1   $
 XOAXP P1A t_a VDD VDD sg13_hv_pmos w=0.6u l=0.4u ng=1 m=1     $ 30 fF load
 XOAXN P1A t_a VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1    $
 XOABP P1AB c_a VDD VDD sg13_hv_pmos w=0.6u l=0.4u ng=1 m=1    $

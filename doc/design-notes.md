@@ -135,6 +135,20 @@ from schematic simulations with `signoff sim` in working folders outside the rep
   input that switched last sat at the rail end of the stack, so the inner node floated at a rail and the next
   gate edge pushed it beyond. Fix: the last-switching input next to the output; the EX latch is two
   cross-coupled inverters set and reset through single NMOS; 3 fF on the NOR stack nodes.
+- **Long runs at slow stopped 4 ns after a CLK fall on the extracted core** ('timestep too small', ngspice
+  names vdd1; CI of 904101e and of 20d03e1: selftest run 2 at 15.0 us, channel at 59.0 us). The stops moved
+  with any change (KLU, the package capacitor on the chip side, another gmin, the schematic core: each ran
+  past that instant; KLU then stopped at 75.0 us), so no single run shows a cure. In the saved run (selftest
+  deck, slow, 'save all', stopped at 15.004 us) the P1E output stage was switching: t_e, driven from s_e by
+  the always-on minimum TG (0.3u), crawled from 0.08 to 0.7 V while s_e rose to 1.8 V, held down by the
+  keeper NMOS of the t/c pair, which was the TG's own size; a stop during the supply ramp (1.08 us, 1.6 V)
+  fell in the same tug-of-war on the P1A stage. Fix: no keeper pair on the P1E and P1A stages (P1, P2, P2A
+  and EX keep theirs, against a TG twice their size); the complement skew stayed 0.04 / 0.14 / 0.06 ns at
+  fast / slow / tt (phases bench). Removing the keepers raised the overshoot from 68 to 92 mV on a2 (the NANDs'
+  Miller kick now meets a faster s_e), so a2 and b1 carry 30 fF cap_cmim each: overshoot 67 / 81 / 77 mV
+  (largest on c_a). Runs at slow, from the selftest deck of CI with TSTN on, six supply ramps from 2.000 to
+  2.087 us, 96.5 us each: two of six stopped (at 15.0 and 11.0 us, each 4 ns after a CLK fall); with the fix, none of six stopped; the ramp alone (2.5 us, 48 ramps):
+  none of 48 against 2 of 32 before.
 
 ## Whole channel: start and solver (benches/harness.inc)
 - **ngspice found no DC operating point for the whole channel** (first cut): Newton, gmin and source
