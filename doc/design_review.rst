@@ -48,7 +48,7 @@ given with each figure. Where a finding is still open, its row in ``signoff/pend
      - serious
      - AON dummy load equal to Cf's series load; loop bench covers both phases, sensor attached and open
      - loop bench pm_cm_p1, pm_cm_p2; channel bench cm_err_uv (< 50 uV asked)
-     - open: pm_cm_p1 and pm_cm_p2 met at every corner and crossing in both sensor states; cm_err_uv at P2A is -504 / -990 / -949 uV at slow / tt / fast against < 50 uV (pending review_r5)
+     - open: pm_cm_p1 and pm_cm_p2 met at every corner and crossing in both sensor states; cm_err_uv at P2A is -504 / -990 / -949 uV at slow / tt / fast on the schematic and +3793 / +4540 / +5802 uV on the extracted core (channel bench, CI of 5700da7, 2026-12-23) against < 50 uV (pending review_r5)
    * - R6
      - the VCM pin supplied S2's signal charge through its resistance
      - serious
@@ -79,14 +79,14 @@ given with each figure. Where a finding is still open, its row in ``signoff/pend
      - serious
      - delay elements that keep every node within the rails: rppd x cap_cmim delays read by Schmitt triggers, every L <= 0.45 um, the slow DL node sharpened by two inverters first
      - phases bench overshoot_mv (< 100 mV) at every corner; every whole-channel transient runs to its end
-     - shown: overshoot_mv 62 / 62 / 68 mV at slow / tt / fast (sign-off run) and 56-67 mV at the five crossings (phases bench); every whole-channel transient of the sign-off run and of the linearity run ran to its end (2026-12-23)
+     - shown: overshoot_mv 62 / 62 / 68 mV at slow / tt / fast (sign-off run) and 56-67 mV at the five crossings (phases bench); every whole-channel transient of the sign-off run and of the linearity run ran to its end (2026-12-23, schematic core). With the extracted core, runs at slow stopped 4 ns after a CLK fall (CI of 904101e and 20d03e1), where a minimum TG fought an equal keeper in the P1E and P1A output stages; those keepers are gone and a2, b1 carry 30 fF (doc/design-notes.md): overshoot_mv 81 / 77 / 67 mV at slow / tt / fast (sign-off run of 5700da7, CI of 2026-12-23), and every transient of the sign-off run of 5700da7 (CI, 2026-12-23) ran to its end
    * - R11
      - the transient benches started from an operating point that the circuit does not make itself
      - serious
      - every transient bench starts with ``tran ... uic`` from a 2 us ramp of VDD and VCM, nothing preset,
        no optran, nodeset or bench-only source into an inner node
      - powerup bench: cycles until the output CM is within 1 mV of VR and the S/H within 0.1 % of full scale
-     - shown: from a bare ramp (benches/powerup.sp, make powerup) the CM error settles within 0.1 mV of its final value by cycle 30 / 31 / 31 and the S/H within 0.1 % by cycle 30 / 30 / 31 at slow / tt / fast; the CM is within 1 mV of VR from cycle 24 (slow) and 36 (fast), and settles at -1.01 mV at tt (R5); the benches read at cycle 46 with nothing preset
+     - shown: from a bare ramp (benches/powerup.sp, make powerup) the CM error settles within 0.1 mV of its final value by cycle 30 / 31 / 31 and the S/H within 0.1 % by cycle 30 / 30 / 31 at slow / tt / fast; the CM is within 1 mV of VR from cycle 24 (slow) and 36 (fast), and settles at -1.01 mV at tt (R5); the benches read at cycle 46 with nothing preset; on the extracted core (``make powerup`` on 5700da7, 2026-12-23) the CM error settles within 0.1 mV of its final value by cycle 28 / 28 / 29 and the S/H within 0.1 % by cycle 29 / 29 / 29 at slow / tt / fast; the CM is within 1 mV of VR from cycle 31 at slow and settles at -1.78 / -2.67 mV at tt / fast (R5)
    * - R12
      - the noise estimate's largest part was a bench artefact and the in+ hold's kT/C was missing
      - serious
@@ -99,7 +99,7 @@ given with each figure. Where a finding is still open, its row in ``signoff/pend
      - serious
      - wider cascodes, sinks at lower density, a lower VCN
      - loop bench held in P2 at VR -/+ full scale: sat_* margins and t1k_* loop gain
-     - shown: the worst saturation margin is 62-105 mV at tt, slow, fast and 70-100 mV at the crossings (loop bench, held P2 at VR -/+ full scale); t1k at the ends within 1.4 dB of mid at tt and slow, 3.9-4.8 dB at fast; nonlinearity 0.016 / 0.014 / 0.021 % FS at tt / slow / fast (linearity bench alone, 2026-12-23)
+     - shown on the schematic, open on the extracted core: the worst saturation margin is 62-105 mV at tt, slow, fast and 70-100 mV at the crossings (loop bench, held P2 at VR -/+ full scale); t1k at the ends within 1.4 dB of mid at tt and slow, 3.9-4.8 dB at fast; nonlinearity 0.016 / 0.014 / 0.021 % FS at tt / slow / fast (linearity bench alone, 2026-12-23); on the extracted core not shown: the bench's held-P2 mid point sits at AOP 1.361 V, AON 0.968 V (VR 1.2 V), so its ends overshoot full scale and the margins read -111.6 mV at fast (CI of 5700da7) and -24.2 mV at fast_hot_low, and at fast_cold_high the bench found no operating point (doc/crossings.md; pending review_r13); nonlinearity on the extracted core 0.0075 / 0.0078 / 0.0073 % FS at tt / slow / fast (CI of 5700da7)
    * - R14
      - the excitation is VDD, so supply difference between the sampling instants reads as imbalance
      - serious
@@ -176,6 +176,12 @@ The core drawn by ``layout/core.py``, extracted by Magic (capacitance only) with
 - **offset, mismatch off** (``--samples 0``): attempt 1 (pre_layout=0 restored) 1.65 fF, e_mv 3.89, AOP at
   P2A 3.6 mV below VR; attempt 2 (the quiet nets SNS, INP, INMG, X, XPB, XNB, XPT, XNT keep a free track
   level and riser slot on each side) 0.89 fF, e_mv 1.44, AOP 2.6 mV below VR; the schematic read 0.265 fF.
-  The offset row is pending (``peacap:spec:offset``).
+  The offset row is pending (``peacap:spec:offset``). With couplings of the core split into capacitors to
+  VSS (the offset deck run by hand, not a layout): those of XPB and XNB alone bring it to 0.24 fF (e_mv
+  -1.49); the other groups leave 0.75-0.96 fF (doc/design-notes.md).
 - **noise** (``signoff sim signoff/peacap.toml noise --corner tt``): 10.03 aF, dynamic range 76.96 dB
   (estimate from .noise plus sampled kT/C).
+- **CI of 5700da7** (clean clone, 2026-12-23; phase generator without the P1E/P1A keepers): every transient
+  ran to its end; fs_pct 98.35 / 98.23 / 98.07 % and offset_ff (mismatch off) 0.93 / 0.89 / 0.87 fF at
+  slow / tt / fast; selftest_gain 0.052-0.078 %; nonlinearity 0.0073-0.0078 % FS; supply 346.1 uA; the
+  20 offset samples 0.585 to 1.311 fF (6 above 1 fF); the Ct- fault and the phases fault caught.

@@ -36,6 +36,31 @@ The generator now sharpens that node with two inverters before the trigger, and 
 to 2 ns as the channel's benches do. The phases figures above are from the final cell (rerun the same
 day); the loop and startup figures are from the first run, whose core and bias are unchanged.
 
+## Blocks on the extracted core (2026-12-23, the phase generator without its P1E/P1A keepers)
+Run: `make crossings` on commit 5700da7 (its first line, `signoff sim benches/sweeps.toml phases startup
+loop --corner <the five crossings> --out build/crossings/blocks`); the loop bench holds the extracted core.
+Columns as above.
+
+| crossing | min_gap_ns | p1e_lead_ns | overshoot_mv | startup settle_us | pm_dm_p1 | pm_dm_p2 | pm_cm_p1 | pm_cm_p2 | pm_vref | t1k mid / lo / hi | worst saturation margin |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| slow_hot | 14.27 | 273.9 | 74.5 | 0 | 63.73 | 89.99 | 79.15 | 93.46 | 88.01 | 58.3 / 58.2 / 64.8 | 88.5 (MN3, hi) |
+| fast_hot_low | 9.36 | 179.8 | 62.8 | 0 | 59.71 | 89.01 | 73.70 | 91.63 | 87.53 | 54.5 / 54.7 / 34.7 | -24.2 (MN5, hi) |
+| fast_cold_high | 7.61 | 165.4 | 73.4 | 0 | 55.89 | 87.69 | 61.92 | 87.85 | 87.11 | 54.3 / 54.7 / (failed) | (failed) |
+| slow_passives_fast | 9.35 | 173.1 | 81.3 | 0 | 57.89 | 88.30 | 68.28 | 89.75 | 87.33 | 54.3 / 54.4 / 62.4 | 72.3 (MN3, hi) |
+| fast_passives_slow | 11.64 | 259.9 | 64.2 | 0 | 61.47 | 89.66 | 73.45 | 90.38 | 87.81 | 58.2 / 58.3 / 51.0 | 33.4 (MN5, hi) |
+
+The phase generator works at every crossing (overshoot at most 81.3 mV, least gap 7.61 ns) and every
+phase margin is met; pm_dm_p1 at fast and cold on the high supply is again the thinnest (55.89 deg).
+**The loop bench failed at fast_cold_high** (exit code 1, so `make crossings` stopped before the channel
+runs, which were then started by hand, below): the held-P2 operating point at VR + FS had no DC solution
+(gmin and source stepping failed), ngspice's transient operating point left AOP at 0.04 V and AON at
+2.90 V, and t1k_hi_db read -121 dB, which the bench rejects. **The saturation margins of R13 are not shown
+on the extracted core:** in this bench the held-P2 mid point reads AOP 1.361 V and AON 0.968 V against VR
+1.2 V at every crossing and at tt, slow and fast (CI of 5700da7), so its ends are not VR -/+ FS; the
+margins read -24.2 and 33.4 mV at the two crossings above and -111.6 mV (MN5, hi) at the locked fast
+corner, against 50 mV. Not analysed; `.options rshunt=1e12`, added to this deck for the extracted core,
+is a suspect. Both stand in signoff/pending (review_r13, crossing_loop_fast_cold_high).
+
 ## Whole channel
 Run: `signoff sim benches/sweeps.toml channel --corner slow_hot,fast_hot_low` (2026-12-23, schematic), with
 the phase generator as it stood before its DL node got the two inverters and the 1.5 pF capacitor, and 40

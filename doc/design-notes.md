@@ -243,3 +243,20 @@ from schematic simulations with `signoff sim` in working folders outside the rep
   filter listed as schematic cells in core.toml, signoff judged the row "met on the schematic", a
   failure. Fix: benches/coreloop.sp holds the core alone, with bench sources for its bias (10 uA) and VR
   (1.2 V through 50 ohm and 15 pF), the S/H's 0.5 pF per side in the amplify phase, and the sensor.
+- **The offset on the drawn core comes from the servo's bottom-plate wiring** (not fixed yet; pending
+  peacap:spec:offset). The CI of 5700da7 read 0.585 to 1.311 fF over the 20 samples (6 above 1 fF). To find
+  which couplings add the 0.6 fF over the schematic, the offset deck that signoff wrote (tt, mismatch off,
+  the extracted core) was run by hand with groups of the core's coupling capacitors each split into two
+  capacitors to VSS (each net keeps its load, the pair no longer couples; 2026-12-23, these runs are not in
+  the project): as extracted 0.888 fF (e_mv +1.45); every coupling split 0.128 fF (e_mv -1.07); the servo's
+  nets 0.275 fF; only XPB and XNB (the bottom plates of Cx, 48 capacitors) 0.240 fF (e_mv -1.49); only X
+  to P1 (1.4 fF) 0.885; VB, VBD and ST 0.891; X, XPT and XNT 0.958; SNS 0.873; INP 0.751; CFX and DMX 0.893.
+  Cause: Cx samples the output against VR on its bottom plate, so a charge of 1 fC on XPB or XNB between
+  the P2 fall and the end of P1 is 3 mV of CM error (2 Cx = 332 fF), which reads as 0.22 fF a mV (R4).
+  Their Metal4 tracks run 151 um (XNB) and 146 um (XPB) from the switches XB1/XB2 in row 2 to the Cx
+  capacitors above the array, past VB (2.1 fF), ST, the op-amp's tail, DMX, AON and VCTLN. The next
+  attempt: Cx beside its switches (short bottom-plate wiring), shielded by VSS tracks.
+- **A 5 ns step limit saves a quarter of the steps only** (CI time, pending ci_time). The selftest and
+  channel decks at slow with `tran 5n` took 78 and 83 thousand points in their first run against 109 and
+  104 thousand at 2 ns (2026-12-23, signoff sim, stopped after the first run, not kept): the step control
+  already takes about 800 steps a cycle at the edges. Not adopted: the 2 ns limit stays (see the Schmitt-trigger note above).
