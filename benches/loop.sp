@@ -22,9 +22,10 @@ Peacap loop bench: stability of the differential, common-mode and reference loop
 * replicas only sense the circuit, never load it. Against the kit model's vdss (--schematic, fast, mid swing)
 * the estimate read +9 mV (sinks), -1 (NMOS cascodes), +15 (PMOS cascodes), +50 (top sources): conservative.
 .param rdc=10G
-* 1 Tohm from every node to ground (100x the bench-only paths): with the extracted core the held-P2 full-scale
-* operating point at slow found no solution without it (gmin and source stepping failed)
-.options rshunt=1e12
+* 100 Tohm from every node to ground (10^4 x the bench-only paths): with the extracted core the held-P2
+* full-scale operating point at slow found no solution without it (gmin and source stepping failed); at
+* 1 Tohm the shunts set the held state themselves (AOP 1.361 V, AON 0.968 V at mid swing against VR 1.2 V)
+.options rshunt=1e14
 Vdd vdd 0 {vdd}
 Vcm vcm0 0 1.2
 Rvcm vcm0 vcm 10k

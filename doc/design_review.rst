@@ -99,7 +99,7 @@ given with each figure. Where a finding is still open, its row in ``signoff/pend
      - serious
      - wider cascodes, sinks at lower density, a lower VCN
      - loop bench held in P2 at VR -/+ full scale: sat_* margins and t1k_* loop gain
-     - shown on the schematic, open on the extracted core: the worst saturation margin is 62-105 mV at tt, slow, fast and 70-100 mV at the crossings (loop bench, held P2 at VR -/+ full scale); t1k at the ends within 1.4 dB of mid at tt and slow, 3.9-4.8 dB at fast; nonlinearity 0.016 / 0.014 / 0.021 % FS at tt / slow / fast (linearity bench alone, 2026-12-23); on the extracted core not shown: the bench's held-P2 mid point sits at AOP 1.361 V, AON 0.968 V (VR 1.2 V), so its ends overshoot full scale and the margins read -111.6 mV at fast (CI of 5700da7) and -24.2 mV at fast_hot_low, and at fast_cold_high the bench found no operating point (doc/crossings.md; pending review_r13); nonlinearity on the extracted core 0.0075 / 0.0078 / 0.0073 % FS at tt / slow / fast (CI of 5700da7)
+     - shown: the worst saturation margin is 62-105 mV at tt, slow, fast and 70-100 mV at the crossings (loop bench, held P2 at VR -/+ full scale); t1k at the ends within 1.4 dB of mid at tt and slow, 3.9-4.8 dB at fast; nonlinearity 0.016 / 0.014 / 0.021 % FS at tt / slow / fast (linearity bench alone, 2026-12-23); on the extracted core, once the loop bench's shunts were raised to 1e14 (at 1e12 they set the held state: mid point AOP 1.361 V, margin -111.6 mV at fast in the CI of 5700da7), 61.9 / 75.5 / 100.5 mV at slow / tt / fast and 69.1-99.7 mV at the five crossings (signoff sim loop, 2026-12-23; doc/crossings.md); nonlinearity on the extracted core 0.0075 / 0.0078 / 0.0073 % FS at tt / slow / fast (CI of 5700da7)
    * - R14
      - the excitation is VDD, so supply difference between the sampling instants reads as imbalance
      - serious

@@ -74,6 +74,10 @@ From `build/signoff/peacap/spec/table.md`, written 2026-12-23 19:09 UTC:
 The table above is from CI on a clean clone of commit 5700da7 (2026-12-23, 17:55-19:28 UTC): SIGNOFF PASS
 for core, SIGNOFF OPEN for peacap (offset, thd and model_agreement pending). "met on the schematic" is
 signoff's wording for a configuration of kind models; the core in those runs is the extracted one.
+After that run, benches/loop.sp's node shunts went from 1 Tohm to 100 Tohm (at 1 Tohm they set the held
+state, doc/crossings.md); the loop bench rerun at tt, slow and fast on the extracted core (`signoff sim
+signoff/peacap.toml loop --corner tt,slow,fast`, 2026-12-23) moved its five phase-margin rows by at most
+0.2 deg, all met (worst 58.83 deg, pm_dm_p1 at fast).
 
 ## Set-up
 Needs the kit under $PDK_ROOT (ihp-sg13g2), ngspice, KLayout (with the kit's PCells through

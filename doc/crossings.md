@@ -39,27 +39,31 @@ day); the loop and startup figures are from the first run, whose core and bias a
 ## Blocks on the extracted core (2026-12-23, the phase generator without its P1E/P1A keepers)
 Run: `make crossings` on commit 5700da7 (its first line, `signoff sim benches/sweeps.toml phases startup
 loop --corner <the five crossings> --out build/crossings/blocks`); the loop bench holds the extracted core.
-Columns as above.
+Columns as above. The loop columns are from the rerun of the loop bench with `.options rshunt=1e14`
+(below; `signoff sim benches/sweeps.toml loop --corner <the five crossings>` on commit 5700da7 with that
+one line changed, which the next commit carries).
 
 | crossing | min_gap_ns | p1e_lead_ns | overshoot_mv | startup settle_us | pm_dm_p1 | pm_dm_p2 | pm_cm_p1 | pm_cm_p2 | pm_vref | t1k mid / lo / hi | worst saturation margin |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| slow_hot | 14.27 | 273.9 | 74.5 | 0 | 63.73 | 89.99 | 79.15 | 93.46 | 88.01 | 58.3 / 58.2 / 64.8 | 88.5 (MN3, hi) |
-| fast_hot_low | 9.36 | 179.8 | 62.8 | 0 | 59.71 | 89.01 | 73.70 | 91.63 | 87.53 | 54.5 / 54.7 / 34.7 | -24.2 (MN5, hi) |
-| fast_cold_high | 7.61 | 165.4 | 73.4 | 0 | 55.89 | 87.69 | 61.92 | 87.85 | 87.11 | 54.3 / 54.7 / (failed) | (failed) |
-| slow_passives_fast | 9.35 | 173.1 | 81.3 | 0 | 57.89 | 88.30 | 68.28 | 89.75 | 87.33 | 54.3 / 54.4 / 62.4 | 72.3 (MN3, hi) |
-| fast_passives_slow | 11.64 | 259.9 | 64.2 | 0 | 61.47 | 89.66 | 73.45 | 90.38 | 87.81 | 58.2 / 58.3 / 51.0 | 33.4 (MN5, hi) |
+| slow_hot | 14.27 | 273.9 | 74.5 | 0 | 63.67 | 90.29 | 79.07 | 93.80 | 88.01 | 57.8 / 58.9 / 59.1 | 90.0 (MN4, lo) |
+| fast_hot_low | 9.36 | 179.8 | 62.8 | 0 | 59.64 | 89.21 | 73.56 | 91.82 | 87.53 | 54.0 / 56.8 / 57.2 | 99.7 (MN4, lo) |
+| fast_cold_high | 7.61 | 165.4 | 73.4 | 0 | 55.87 | 87.76 | 61.87 | 87.89 | 87.11 | 53.9 / 55.8 / 56.3 | 69.1 (MN3, hi) |
+| slow_passives_fast | 9.35 | 173.1 | 81.3 | 0 | 57.83 | 88.53 | 68.14 | 89.81 | 87.33 | 53.9 / 55.0 / 55.3 | 74.0 (MN3, hi) |
+| fast_passives_slow | 11.64 | 259.9 | 64.2 | 0 | 61.45 | 89.73 | 73.40 | 90.52 | 87.81 | 57.8 / 59.4 / 59.6 | 84.0 (MN4, lo) |
 
-The phase generator works at every crossing (overshoot at most 81.3 mV, least gap 7.61 ns) and every
-phase margin is met; pm_dm_p1 at fast and cold on the high supply is again the thinnest (55.89 deg).
-**The loop bench failed at fast_cold_high** (exit code 1, so `make crossings` stopped before the channel
-runs, which were then started by hand, below): the held-P2 operating point at VR + FS had no DC solution
-(gmin and source stepping failed), ngspice's transient operating point left AOP at 0.04 V and AON at
-2.90 V, and t1k_hi_db read -121 dB, which the bench rejects. **The saturation margins of R13 are not shown
-on the extracted core:** in this bench the held-P2 mid point reads AOP 1.361 V and AON 0.968 V against VR
-1.2 V at every crossing and at tt, slow and fast (CI of 5700da7), so its ends are not VR -/+ FS; the
-margins read -24.2 and 33.4 mV at the two crossings above and -111.6 mV (MN5, hi) at the locked fast
-corner, against 50 mV. Not analysed; `.options rshunt=1e12`, added to this deck for the extracted core,
-is a suspect. Both stand in signoff/pending (review_r13, crossing_loop_fast_cold_high).
+The phase generator works at every crossing (overshoot at most 81.3 mV, least gap 7.61 ns), every phase
+margin is met and every saturation margin is above R13's 50 mV. pm_dm_p1 at fast and cold on the high
+supply is again the thinnest (55.87 deg); that crossing should join the locked corners.
+
+**The first run of the loop bench failed at fast_cold_high** (exit code 1, so `make crossings` stopped
+before the channel runs, which were then started by hand, below): the held-P2 operating point at VR + FS had
+no DC solution (gmin and source stepping failed), ngspice's transient operating point left AOP at 0.04 V,
+and t1k_hi_db read -121 dB, which the bench rejects. In that run, and in the CI of 5700da7 at tt, slow and
+fast, the held-P2 mid point read AOP 1.361 V and AON 0.968 V against VR 1.2 V, so the ends overshot full
+scale (saturation margins -111.6 mV at fast, -24.2 mV at fast_hot_low). Cause: `.options rshunt=1e12`,
+added for the extracted core, is only 100x the bench's 10 Gohm paths, so the shunts set the held state;
+with 1e14 (and with none, at tt) the mid point is within 2 mV of VR and every run above found its operating
+points. The phase margins moved by at most 0.34 deg (doc/design-notes.md).
 
 ## Whole channel
 Run: `signoff sim benches/sweeps.toml channel --corner slow_hot,fast_hot_low` (2026-12-23, schematic), with
@@ -73,3 +77,16 @@ cycles a run; both ran to their end.
 
 The function row (85 to 101 %) is met at both; the CM error misses R5's 50 uV as it does at the locked
 corners.
+
+### Whole channel on the extracted core (2026-12-23, commit 5700da7)
+Run: `signoff sim benches/sweeps.toml channel --corner slow_hot,fast_hot_low --out build/crossings/channel`
+(the second line of `make crossings`, started by hand after the loop bench stopped the target); 46 cycles a
+run, all six transients ran to their end.
+
+| crossing | fs_pct | fs_sh_pct | gbuf | cf_pf | cm_err_uv | settle_uv | offset_ff (mismatch off) | dsupply_ff |
+|---|---|---|---|---|---|---|---|---|
+| slow_hot | 98.315 | 98.490 | 0.9982 | 1.602 | +3761 | 11.7 | 0.924 | 0.013 |
+| fast_hot_low | 98.073 | 98.258 | 0.9981 | 1.314 | +5438 | 9.4 | 1.005 | 0.021 |
+
+The function row is met at both. The mismatch-off offset, 0.92 and 1.01 fF, is the extracted core's, as
+at the locked corners (pending peacap:spec:offset), and the CM error misses R5 as there.

@@ -239,6 +239,15 @@ from schematic simulations with `signoff sim` in working folders outside the rep
   coreloop benches: gmin and source stepping failed at AOP = VR + FS; itl1, gminsteps and gmin did not
   help). Fix: `.options rshunt=1e12` in both decks (100x the 10 Gohm bench-only paths); the margins moved by
   under 0.2 deg (slow: pm_dm_p1 60.23 against 60.19 with rshunt 1e13 and gmin 1e-13).
+- **At 1 Tohm the shunts set the loop bench's held state** (R13 on the extracted core, 2026-12-23). With
+  rshunt 1e12 the held-P2 mid point read AOP 1.361 V and AON 0.968 V against VR 1.2 V at every corner (CI of
+  5700da7), so the ends overshot full scale: saturation margin -111.6 mV (MN5, hi) at fast, and at fast_cold_high
+  no operating point at VR + FS (make crossings). Cause: 1 Tohm on every node is only 100x the bench-only
+  10 Gohm paths, against the nodes that those paths alone define. Fix: rshunt 1e14 in loop.sp (without any,
+  at tt, the mid point is at VR too): mid within 2 mV of VR, worst margin 61.9 mV (MN4, lo, slow) at tt,
+  slow, fast and 69.1 mV at the crossings, every operating point found, the phase margins within 0.34 deg
+  (signoff sim loop, tt/slow/fast and the five crossings). coreloop.sp keeps 1e12: it holds no full-scale
+  point.
 - **The loop bench as coreloop could not hold core_pm on the drawn core.** With bias, vref, S/H and
   filter listed as schematic cells in core.toml, signoff judged the row "met on the schematic", a
   failure. Fix: benches/coreloop.sp holds the core alone, with bench sources for its bias (10 uA) and VR
