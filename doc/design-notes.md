@@ -143,12 +143,13 @@ from schematic simulations with `signoff sim` in working folders outside the rep
   the always-on minimum TG (0.3u), crawled from 0.08 to 0.7 V while s_e rose to 1.8 V, held down by the
   keeper NMOS of the t/c pair, which was the TG's own size; a stop during the supply ramp (1.08 us, 1.6 V)
   fell in the same tug-of-war on the P1A stage. Fix: no keeper pair on the P1E and P1A stages (P1, P2, P2A
-  and EX keep theirs, against a TG twice their size); the complement skew stayed 0.04 / 0.14 / 0.06 ns at
-  fast / slow / tt (phases bench). Removing the keepers raised the overshoot from 68 to 92 mV on a2 (the NANDs'
-  Miller kick now meets a faster s_e), so a2 and b1 carry 30 fF cap_cmim each: overshoot 67 / 81 / 77 mV
-  (largest on c_a). Runs at slow, from the selftest deck of CI with TSTN on, six supply ramps from 2.000 to
-  2.087 us, 96.5 us each: two of six stopped (at 15.0 and 11.0 us, each 4 ns after a CLK fall); with the fix, none of six stopped; the ramp alone (2.5 us, 48 ramps):
-  none of 48 against 2 of 32 before.
+  and EX keep theirs, against a TG twice their size); the complement skew is 0.04 / 0.13 / 0.06 ns at
+  fast / slow / tt (phases bench, against 0.04 / 0.14 / 0.06 with the keepers). Removing the keepers raised
+  the overshoot from 62-68 to 88-92 mV, on a2 (the NANDs' Miller kick now meets a faster s_e), so a2 and b1
+  carry 30 fF cap_cmim each: overshoot 67 / 81 / 77 mV at fast / slow / tt (largest on c_a). Runs at slow,
+  from the selftest deck of CI with TSTN on, six supply ramps from 2.000 to 2.087 us, 96.5 us each: two of
+  six stopped (at 15.0 and 11.0 us, each 4 ns after a CLK fall); with the fix, none of six stopped; the
+  ramp alone (2.5 us, 48 ramps): none of 48 against 2 of 32 before.
 
 ## Whole channel: start and solver (benches/harness.inc)
 - **ngspice found no DC operating point for the whole channel** (first cut): Newton, gmin and source
@@ -263,7 +264,7 @@ from schematic simulations with `signoff sim` in working folders outside the rep
   Cause: Cx samples the output against VR on its bottom plate, so a charge of 1 fC on XPB or XNB between
   the P2 fall and the end of P1 is 3 mV of CM error (2 Cx = 332 fF), which reads as 0.22 fF a mV (R4).
   Their Metal4 tracks run 151 um (XNB) and 146 um (XPB) from the switches XB1/XB2 in row 2 to the Cx
-  capacitors above the array, past VB (2.1 fF), ST, the op-amp's tail, DMX, AON and VCTLN. The next
+  capacitors above the array, past VB (2.1 fF to XNB), ST, the op-amp's tail, DMX, AON and VCTLN. The next
   attempt: Cx beside its switches (short bottom-plate wiring), shielded by VSS tracks.
 - **A 5 ns step limit saves a quarter of the steps only** (CI time, pending ci_time). The selftest and
   channel decks at slow with `tran 5n` took 78 and 83 thousand points in their first run against 109 and
