@@ -3,7 +3,7 @@
 .subckt cmfb VDD VSS VR AOP AON P1 P1B P2 P2B IOPA VCTL
 * A Castello SC-CMFB (CC, CS) drives VCTL; at rest Vcm(out) - VR = VCTL - VB. A DC servo (CX, CI and the
 * OTA MA-MD) samples each output against VR at the end of P2 and moves VB by Cx/Ci*(Vcm - VR) a side each
-* cycle (2 x 166 fF / 2 pF = 0.167), so the output CM at the end of P2 settles at VR. What remains is the
+* cycle (2 x 500 fF / 2 pF = 0.5), so the output CM at the end of P2 settles at VR. What remains is the
 * OTA's own offset and switch charge; the OTA is not auto-zeroed.
 
 * Castello SC-CMFB
@@ -22,10 +22,12 @@ XS4P CSPB P2 VB VSS sg13_hv_nmos w=0.5u l=0.45u   ; refresh to VB in P2
 XS4N CSNB P2 VB VSS sg13_hv_nmos w=0.5u l=0.45u
 
 * Servo: sampling network
-XCXP XPB XPT cap_cmim w=10.54u l=10.54u           ; 166 fF: large against the sampling switches' charge (a CM offset);
-*                                                   servo gain 2Cx/Ci = 0.167 per cycle with CI = 2 pF: with the Castello
-*                                                   refresh of ~0.7 the two discrete poles sit near z = 0.65
-XCXN XNB XNT cap_cmim w=10.54u l=10.54u
+XCXP XPB XPT cap_cmim w=18.25u l=18.25u           ; 500 fF: the charge that reaches XPB/XNB between the P2 fall and the end of
+*                                                   P1 (switch charge, the drawn core's clock coupling) is a CM error of
+*                                                   Q/(2 Cx), which the S/H reads twice (R4): at 166 fF the drawn core read
+*                                                   e = +1.5 mV and 0.90 fF offset, at 500 fF -0.6 mV and 0.43 fF (tt);
+*                                                   servo gain 2Cx/Ci = 0.5 per cycle with CI = 2 pF
+XCXN XNB XNT cap_cmim w=18.25u l=18.25u
 XT1P XPT P1B AOP VSS sg13_hv_nmos w=1u l=0.45u    ; top plate follows AOP until P1 rises (AOP swings +-0.56 V: transmission gate)
 XT1PP XPT P1 AOP VDD sg13_hv_pmos w=2u l=0.45u
 XT1N XNT P1B AON VSS sg13_hv_nmos w=1u l=0.45u

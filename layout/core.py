@@ -187,7 +187,8 @@ def cap(x, y, size, topnet, botnet, tabs=True):
     pcell("cmim", x, y, w=f"{size}u", l=f"{size}u")
     if tabs:
         pins.append(dict(net=botnet, y=y - 1.7, xa=x - 0.3, xb=x + size / 2 - 0.5, kind="cap_b", cy=y))
-        pins.append(dict(net=topnet, y=y - 1.7, xa=x + size / 2 + 0.5, xb=x + size + 0.3, kind="cap_t", cy=y))
+        # (the top tab stays inside the plate's TopMetal1, which is inset 0.105 um: TM1.a)
+        pins.append(dict(net=topnet, y=y - 1.7, xa=x + size / 2 + 0.5, xb=x + size - 0.7, kind="cap_t", cy=y))
     return x + size + 0.6
 
 
@@ -285,16 +286,18 @@ x = xd + 11 * dp + 3.0
 wmax = max(width, x)
 
 # The other capacitors, packed in rows above the array: (size, top, bottom)
+# (each row is filled left to right; XCXP and XCXN land right above their switches XB1 and XB2 at x 127-153,
+# so that the servo's sampled-plate tracks XPB and XNB stay short; XCCN and XCCP wrap to the second row)
 OTHERS = [(44.7, "INP", "VSS"),       # XCH2: the op-amp's 3 pF on in+
           (25.8, "INP", "VSS"),       # XCH: the core's 1 pF in+ hold
           (51.6, "VB", "VSS"),        # XCVB: 4 pF on the servo's VB
+          (18.25, "XPB", "XPT"),      # XCXP, XCXN: 500 fF servo sampling
+          (18.25, "XNB", "XNT"),
           (36.5, "X", "VB"),          # XCI: 2 pF integrating capacitor
           (23.1, "CSPB", "CSPT"),     # XCSP, XCSN: 800 fF Castello refresh
           (23.1, "CSNB", "CSNT"),
-          (11.55, "VCTLN", "AOP"),    # XCCP, XCCN: 200 fF Castello coupling
-          (11.55, "VCTLN", "AON"),
-          (10.54, "XPB", "XPT"),      # XCXP, XCXN: 166 fF servo sampling
-          (10.54, "XNB", "XNT")]
+          (11.55, "VCTLN", "AON"),    # XCCN, XCCP: 200 fF Castello coupling
+          (11.55, "VCTLN", "AOP")]
 x = 0.0
 y = cap_y + 4 * pitch + 6.0
 row_h = 0.0

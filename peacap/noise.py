@@ -36,8 +36,9 @@ AOP - AON (V^2, in the 1 kHz band), referred to the input by G = 4*Vexc/Cf per f
   K (in cycles) is the area under the servo's measured error response to a step in the CM loop divided by
   the step's final correction of VB: a clocked transient of the held-phase circuit from a supply ramp,
   with a step in the CM control loop after the servo has settled. For a single-pole servo of gain g per
-  cycle, K = 1/g (about 6). Held-P2 .noise of the output CM from 1 Hz to 1 kHz, weighted by |S|^2 (below
-  about 10 Hz the held bench's DC copy of the servo shapes it, a part that |S|^2 ~ f^2 makes negligible),
+  cycle, K = 1/g (about 2: g = 2 Cx/Ci = 0.5). Held-P2 .noise of the output CM from 1 Hz to 1 kHz,
+  weighted by |S|^2 (below about 10 Hz the held bench's DC copy of the servo shapes it, a part that
+  |S|^2 ~ f^2 makes negligible),
   plus the servo's own input noise, which it cannot suppress (its integrator OTA, not auto-zeroed): the
   held-P2 .noise at VB, where the OTA's input noise appears with the integrator's noise gain
   1 + C_X/C_I >= 1, counted whole from 100 Hz to 1 kHz and extended below 100 Hz as 1/f through its value

@@ -264,8 +264,23 @@ from schematic simulations with `signoff sim` in working folders outside the rep
   Cause: Cx samples the output against VR on its bottom plate, so a charge of 1 fC on XPB or XNB between
   the P2 fall and the end of P1 is 3 mV of CM error (2 Cx = 332 fF), which reads as 0.22 fF a mV (R4).
   Their Metal4 tracks run 151 um (XNB) and 146 um (XPB) from the switches XB1/XB2 in row 2 to the Cx
-  capacitors above the array, past VB (2.1 fF to XNB), ST, the op-amp's tail, DMX, AON and VCTLN. The next
-  attempt: Cx beside its switches (short bottom-plate wiring), shielded by VSS tracks.
+  capacitors above the array, past VB (2.1 fF to XNB), ST, the op-amp's tail, DMX, AON and VCTLN.
+- **Attempt 3, Cx right above its switches, left the offset as it was** (2026-12-23). layout/core.py placed
+  XCXP and XCXN in the capacitor row over XB1/XB2: the XPB and XNB tracks ran 19 and 24 um (from 141 and 145),
+  their couplings fell from 23.4 and 30.9 fF in all to 16.3 and 15.7 fF, and VB to XNB from 2.05 to 0.47 fF;
+  the offset deck (tt, mismatch off) read 0.895 fF with e_mv +1.49 (0.888 and +1.45 before). The split runs,
+  repeated on that layout (by hand, not in the project): all 30 XPB/XNB couplings split 0.211 fF; only the six
+  to the clocks P1, P2 and P2B (0.55 fF in all: P2B-XPB 0.18, P1-XPB 0.12, P1-XNB 0.11, P2 0.04 each, P2B-XNB
+  0.03) 0.178 fF with e_mv -1.76; X; XPT/XNT; XPB-XNB; DMX, AON, VCTLN and the Castello plates; VR, VB and VBD:
+  0.89 to 0.92 fF each. Cause, refined: the clock coupling at the servo's switches and their pins, not the
+  tracks' length. A 3.3 V clock step on 0.55 fF is 1.8 fC, 2.7 mV of CM error with 2 Cx = 332 fF.
+- **Attempt 4, Cx 500 fF, halves the offset** (2026-12-23). The same deck with the two Cx drawn larger in the
+  extracted netlist read 0.556 fF (e_mv -0.03) at 335 fF and 0.435 fF (e_mv -0.59) at 500 fF: the offset
+  follows about 0.56 + 0.22 e_mv fF, and Cx sets e. Fix: Cx 500 fF (cells/cmfb.spice, 18.25 um plates; the
+  servo's gain per cycle 2 Cx/Ci goes from 0.167 to 0.5) and the layout's row reflowed (core 56288 um^2).
+  Drawn and extracted: offset 0.430 fF with e_mv -0.58 (tt, mismatch off, signoff sim offset --samples 0);
+  loop bench at tt, slow and fast: every phase margin met (pm_dm_p1 59.27 deg at fast, 58.86 before), NMOS
+  saturation margins at full scale 100 mV or more at fast.
 - **A 5 ns step limit saves a quarter of the steps only** (CI time, pending ci_time). The selftest and
   channel decks at slow with `tran 5n` took 78 and 83 thousand points in their first run against 109 and
   104 thousand at 2 ns (2026-12-23, signoff sim, stopped after the first run, not kept): the step control
