@@ -10,7 +10,7 @@ KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: demo check test layout extract layout-png signoff sim table pending crossings powerup supplytone variants variants-linearity clean
+.PHONY: demo check test layout extract layout-png signoff sim table datasheet pending crossings powerup supplytone variants variants-linearity clean
 
 ## demo: the whole channel at typical (channel bench), printing its figures
 demo:
@@ -48,6 +48,13 @@ sim:
 ## table: README's results table from the last sign-off run (build/signoff/peacap/spec/table.md)
 table:
 	$(PYTHON) -m peacap.table build/signoff/peacap/spec/table.md README.md
+
+## datasheet: doc/datasheet.md's generated parts and doc/plots/ from the last sign-off run (DATASHEET_ARGS: e.g. --commit HASH --skip loop)
+DATASHEET_BUILD ?= build/signoff/peacap
+DATASHEET_ARGS ?=
+datasheet:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) -m peacap.datasheet $(DATASHEET_BUILD) $(DATASHEET_ARGS)
 
 ## crossings: each block's shortest bench at the crossings, and the whole channel at the first two (about 30 min)
 CROSSINGS ?= slow_hot,fast_hot_low,fast_cold_high,slow_passives_fast,fast_passives_slow

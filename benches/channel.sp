@@ -82,6 +82,24 @@ foreach run 1 2 3
     meas tran tr_aon_p1 find v(xdut.aon) at=94.9u
     meas tran tr_vr find v(xdut.vr) at=94.9u
     print tr_vctl_p2 tr_vctl_p1 tr_vb tr_sns_p1 tr_aop_p1 tr_aon_p1 tr_vr
+*   Write the last two periods of the outputs to channel_period.txt (datasheet), from a plot of their own
+    let nw = length(time) - floor(mean(time ge 92.4u)*length(time) + 0.5)
+    let nl = length(time) - 1
+    set tp = $curplot
+    setplot new
+    let time = {$tp}.time[{$tp}.nw,{$tp}.nl]
+    let outp = {$tp}.v(outp)[{$tp}.nw,{$tp}.nl]
+    let outn = {$tp}.v(outn)[{$tp}.nw,{$tp}.nl]
+    let shp = {$tp}.v(xdut.shp)[{$tp}.nw,{$tp}.nl]
+    let shn = {$tp}.v(xdut.shn)[{$tp}.nw,{$tp}.nl]
+    let aop = {$tp}.v(xdut.aop)[{$tp}.nw,{$tp}.nl]
+    let aon = {$tp}.v(xdut.aon)[{$tp}.nw,{$tp}.nl]
+    let p2a = {$tp}.v(xdut.p2a)[{$tp}.nw,{$tp}.nl]
+    setscale time
+    set wr_vecnames
+    set wr_singlescale
+    wrdata channel_period.txt outp outn shp shn aop aon p2a
+    setplot $tp
   end
 end
 

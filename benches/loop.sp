@@ -158,6 +158,9 @@ Vr_mp4 rdd_mp4 rd_mp4 DC 0
 XR_mp4 rd_mp4 rg_mp4 rs_mp4 vdd sg13_hv_pmos w=25u l=2u ng=5 m=1
 .control
 set noaskquit
+* Write each loop's gain (dB) and phase (deg) against frequency to loop_LOOP_pPHASE_sSENSOR.txt (datasheet)
+set wr_vecnames
+set wr_singlescale
 op
 let vddop = v(vdd)
 set vh = "$&vddop"
@@ -237,6 +240,7 @@ foreach ph 1 2
       let t = ({$pv}.tv*ti - 1)/({$pv}.tv + ti + 2)
       let tdb = db(t)
       let tph = 180/pi*cph(t)
+      wrdata loop_{$lp}_p{$ph}_s{$sen}.txt tdb tph
       meas ac ugf_{$lp}_p{$ph}_s{$sen} when tdb=0
       meas ac ph_{$lp}_p{$ph}_s{$sen} find tph when tdb=0
       let phx = ph_{$lp}_p{$ph}_s{$sen}

@@ -136,6 +136,24 @@ def test_channel_reads_known_figures(tmp_path):
         assert printed(log, name) == pytest.approx(value, abs=2e-6), name
 
 
+
+def test_channel_writes_the_last_two_periods_of_run_1(tmp_path):
+    code, log = channel(tmp_path, CHANNEL)
+    assert code == 0, log
+    lines = (tmp_path / "channel_period.txt").read_text().splitlines()
+    assert lines[0].split() == ["time", "outp", "outn", "shp", "shn", "aop", "aon", "p2a"]
+    rows = [[float(x) for x in line.split()] for line in lines[1:]]
+    times = [row[0] for row in rows]
+    assert times[0] == pytest.approx(92.4e-6, abs=3e-9) and times[-1] == pytest.approx(96.5e-6, abs=1e-12)
+    assert all(b > a for a, b in zip(times, times[1:]))
+    # Run 1's outputs (-100 fF would read +0.9 V): the pins' mean over the last period, the S/H's held value
+    last = [row for row in rows if 94.4e-6 <= row[0] <= 96.4e-6]
+    assert sum(row[1] - row[2] for row in last) / len(last) == pytest.approx(CHANNEL[0].outd, abs=2e-4)
+    held = min(rows, key=lambda row: abs(row[0] - 96.4e-6))
+    assert held[3] - held[4] == pytest.approx(CHANNEL[0].shd, abs=1e-5)
+    assert held[5] - held[6] == pytest.approx(0.5, abs=1e-6)
+    assert max(row[7] for row in rows) == pytest.approx(3.3, abs=1e-6)
+
 def test_channel_twice_cf_halves_full_scale_not_offset(tmp_path):
     # Settle worst in run 1 this time (60 uV, still under 100 uV)
     runs = [replace(CHANNEL[0], settle_uv=60), CHANNEL[1], replace(CHANNEL[2], settle_uv=30)]

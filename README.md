@@ -20,7 +20,7 @@ specification and its locked limits are in signoff/peacap.limits.toml.
 
 Blocks (cells/, one block a file): bias, phases, drivers, vref, core (core.spice, opamp.spice,
 cmfb.spice), sh, buffer, lpf, and the top level cells/peacap.spice. Benches are in benches/, the
-noise estimate in peacap/noise.py, design notes in doc/.
+noise estimate in peacap/noise.py, design notes in doc/, the datasheet in doc/datasheet.md.
 
 ## The drawn core
 The core (op-amp, CMFB and servo, S1-S3, the in+ sampler, Cf, Ct+ and Ct-, the AON dummy load) is drawn by
@@ -90,7 +90,9 @@ means that everything that failed is on the pending list.
     make check    # what CI runs: the tests, make extract, then signoff run signoff/core.toml and signoff/peacap.toml
 
 While designing, `make sim BENCH=loop CORNER=slow` runs one bench at one corner, and `make table` renews
-the results table above from the last sign-off run. Longer sweeps stay out of CI and are recorded in
+the results table above from the last sign-off run. `make datasheet` renews the generated parts of
+doc/datasheet.md (results table, curves, supply figures, open items) and its plots in doc/plots/ from the
+same run; it installs matplotlib first, and CI does not run it. Longer sweeps stay out of CI and are recorded in
 doc/: `make crossings` (each block's shortest bench at the five crossings, and the whole channel at two
 of them, doc/crossings.md), `make powerup` (the channel from a bare supply ramp at every corner) and
 `make supplytone` (the 100 Hz tone from 1 mV of supply ripple at 500.1 kHz). `make variants` and
