@@ -1,19 +1,19 @@
-"""Tests of the datasheet generator (peacap/datasheet.py): its readers on the typed-in cases in
-tests/cases/datasheet/ and a small build folder made from them. No ngspice; matplotlib is not needed
-(the drawing functions are replaced by recorders where a whole run is tested).
-
-Cases: linearity.log has the nine points y = -9 mV/fF * dC + 1 mV * (dC/100 fF)^2 (a bow of 0.0648 % FS);
-noise.log has parts 3, 4 and 12 aF (RSS 13); loop_dm.txt falls 20 dB a decade through 0 dB at 562.34 kHz
-with a phase of 213.75 deg there (33.75 deg of margin); period.txt holds OUTP - OUTN = -0.9 V."""
+"""Tests of the datasheet generator (peacap/datasheet.py)."""
 
 import json
 import math
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 from peacap import datasheet as ds
 
+# Typed-in cases: linearity.log has the nine points y = -9 mV/fF * dC + 1 mV * (dC/100 fF)^2 (a bow of
+# 0.0648 % FS); noise.log has parts 3, 4 and 12 aF (RSS 13); loop_dm.txt falls 20 dB a decade through 0 dB
+# at 562.34 kHz with a phase of 213.75 deg there (33.75 deg of margin); period.txt holds OUTP - OUTN = -0.9 V.
+# Neither ngspice nor matplotlib is used: whole runs replace the drawing functions by recorders.
 CASES = Path(__file__).parent / "cases" / "datasheet"
 CORNERS = ["tt", "slow", "fast"]
 UGF_HZ = 1e3 * 10 ** (55 / 20)
@@ -340,3 +340,8 @@ def test_row_without_a_figure_carries_its_pending_reason_or_fails(build, drawn, 
     text = (build.parent / "datasheet.md").read_text()
     assert "| not measured | ns | none | no figure | none | not measured: the phases bench stopped at fast |" in text
     assert "- **phases** (not measured, limit at least 2 ns): the phases bench stopped at fast" in text
+
+
+def test_module_does_not_import_matplotlib():
+    code = "import sys, peacap.datasheet; sys.exit('matplotlib' in sys.modules)"
+    assert subprocess.run([sys.executable, "-c", code], cwd=Path(__file__).parents[1]).returncode == 0
