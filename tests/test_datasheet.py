@@ -10,10 +10,11 @@ import pytest
 
 from peacap import datasheet as ds
 
-# Typed-in cases: linearity.log has the nine points y = -9 mV/fF * dC + 1 mV * (dC/100 fF)^2 (a bow of
-# 0.0648 % FS); noise.log has parts 3, 4 and 12 aF (RSS 13); loop_dm.txt falls 20 dB a decade through 0 dB
-# at 562.34 kHz with a phase of 213.75 deg there (33.75 deg of margin); period.txt holds OUTP - OUTN = -0.9 V.
-# Neither ngspice nor matplotlib is used: whole runs replace the drawing functions by recorders.
+# Typed-in cases: linearity_run.txt (a run log) has the nine points y = -9 mV/fF * dC + 1 mV * (dC/100 fF)^2,
+# a bow of 0.0648 % FS; noise_command.txt has parts 3, 4 and 12 aF (RSS 13); loop_dm.txt falls 20 dB a
+# decade through 0 dB at 562.34 kHz with a phase of 213.75 deg there (33.75 deg of margin); period.txt holds
+# OUTP - OUTN = -0.9 V. Neither ngspice nor matplotlib is used: whole runs replace the drawing functions by
+# recorders.
 CASES = Path(__file__).parent / "cases" / "datasheet"
 CORNERS = ["tt", "slow", "fast"]
 UGF_HZ = 1e3 * 10 ** (55 / 20)
@@ -66,8 +67,8 @@ def build(tmp_path):
     for corner in CORNERS:
         for bench in ("linearity", "channel", "noise", "loop", "selftest", "startup", "phases"):
             write(spec / bench / corner / "cells.spice", cells(bench, bench not in ("startup", "phases")))
-        write(spec / "linearity" / corner / "run.log", case("linearity.log"))
-        write(spec / "noise" / corner / "command.log", case("noise.log"))
+        write(spec / "linearity" / corner / "run.log", case("linearity_run.txt"))
+        write(spec / "noise" / corner / "command.log", case("noise_command.txt"))
         write(spec / "channel" / corner / "run.log", "outd = -9.0e-01\noutd = 8.8e-01\noutd = -9.0e-01\ndsupply_ff = 2.5e-02\n")
         write(spec / "channel" / corner / "channel_period.txt", case("period.txt"))
         loop_log = ""
@@ -108,7 +109,7 @@ def drawn(monkeypatch):
 # ---- nine points and their nonlinearity
 
 def test_nine_points_read_in_order_with_a_known_bow():
-    points = ds.read_nine_points(case("linearity.log"), "linearity.log")
+    points = ds.read_nine_points(case("linearity_run.txt"), "linearity_run.txt")
     assert points[0] == pytest.approx(0.901) and points[-1] == pytest.approx(-0.899)
     deviations, gain = ds.nonlinearity(points)
     assert gain == pytest.approx(-9.0, rel=1e-6)
@@ -117,7 +118,7 @@ def test_nine_points_read_in_order_with_a_known_bow():
 
 
 def test_nine_points_reversed_or_twice_the_bow_read_so():
-    points = ds.read_nine_points(case("linearity.log"), "linearity.log")
+    points = ds.read_nine_points(case("linearity_run.txt"), "linearity_run.txt")
     deviations, gain = ds.nonlinearity(points[::-1])
     assert gain == pytest.approx(9.0, rel=1e-6)
     assert max(abs(d) for d in deviations) == pytest.approx(BOW_PCT, rel=1e-5)
@@ -133,13 +134,13 @@ def test_nine_points_reversed_or_twice_the_bow_read_so():
 ])
 def test_eight_ten_or_no_points_fail(change):
     with pytest.raises(ds.DatasheetError):
-        ds.read_nine_points(change(case("linearity.log")), "linearity.log")
+        ds.read_nine_points(change(case("linearity_run.txt")), "linearity_run.txt")
 
 
 def test_points_that_do_not_give_the_benchs_figure_fail(build):
     ds.linearity_data(open_build(build), CORNERS)
     log = build / "spec" / "linearity" / "slow" / "run.log"
-    log.write_text(case("linearity.log").replace("inl_pct_fs = 6.4814814815e-02", "inl_pct_fs = 1.2962962963e-01"))
+    log.write_text(case("linearity_run.txt").replace("inl_pct_fs = 6.4814814815e-02", "inl_pct_fs = 1.2962962963e-01"))
     with pytest.raises(ds.DatasheetError, match="slow.*% FS"):
         ds.linearity_data(open_build(build), CORNERS)
 
@@ -147,7 +148,7 @@ def test_points_that_do_not_give_the_benchs_figure_fail(build):
 # ---- noise parts
 
 def test_noise_parts_and_total():
-    parts, total = ds.read_noise_parts(case("noise.log"), "noise.log")
+    parts, total = ds.read_noise_parts(case("noise_command.txt"), "noise_command.txt")
     assert total == 13
     assert parts == {"n_p2_af": 3, "n_p1_af": 4, "n_inp_af": 0, "n_sh_af": 12, "n_cm_af": 0, "n_buf_af": 0}
 
@@ -158,7 +159,7 @@ def test_noise_parts_and_total():
                                       ("in_noise_af = 13", "in_noise_af = x13")])
 def test_noise_parts_that_do_not_add_up_or_are_missing_fail(old, new):
     with pytest.raises(ds.DatasheetError):
-        ds.read_noise_parts(case("noise.log").replace(old, new), "noise.log")
+        ds.read_noise_parts(case("noise_command.txt").replace(old, new), "noise_command.txt")
 
 
 # ---- wrdata files
