@@ -59,7 +59,6 @@ let b = mean((xv-xm)*(yv-ym))/mean((xv-xm)*(xv-xm))
 let a = ym - b*xm
 let inl_pct_fs = 100*vecmax(abs(yv - a - b*xv))/abs(b*100)
 let gain_mv_ff = 1e3*b
-print yv
 print gain_mv_ff settle_uv
 if settle_uv < 100
   print inl_pct_fs

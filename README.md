@@ -25,7 +25,7 @@ noise estimate in peacap/noise.py, design notes in doc/, the datasheet in doc/da
 ## The drawn core
 The core (op-amp, CMFB and servo, S1-S3, the in+ sampler, Cf, Ct+ and Ct-, the AON dummy load) is drawn by
 layout/core.py, one klayout.db script on the kit's PCells (`make layout`, build/layout/core.gds):
-272.0 x 206.8 um, CELL.area_um2 = 56250 um^2 (signoff's figure, 2026-12-23). Five transistor rows, the
+270.9 x 207.8 um, CELL.area_um2 = 56288 um^2 (signoff's figure, signoff run signoff/core.toml, 2026-12-23). Five transistor rows, the
 input pair, the folding sinks and the servo's input pair each split in halves in common centroid
 (A B B A); every gate, source and drain bar rises on Metal3 at its own x to its net's Metal4 track; Cf's
 12 units and Ct+/Ct- sit in one 2 x 7 array (Ct+ and Ct- in the middle column) ringed by 22 dummy units
@@ -78,6 +78,27 @@ After that run, benches/loop.sp's node shunts went from 1 Tohm to 100 Tohm (at 1
 state, doc/crossings.md); the loop bench rerun at tt, slow and fast on the extracted core (`signoff sim
 signoff/peacap.toml loop --corner tt,slow,fast`, 2026-12-23) moved its five phase-margin rows by at most
 0.2 deg, all met (worst 58.83 deg, pm_dm_p1 at fast).
+
+## Production test
+`python3 -m peacap.tester IN.csv OUT.csv [--limits FILE]` is the wafer tester's procedure (peacap/tester.py).
+Each die is measured twice at its output pins, V = OUTP - OUTN in volts: V_tp with TSTP high and V_tn with
+TSTN high, at the excitation amplitude Vexc, with the sensor attached or its pins open. IN.csv has one row a
+die with the columns die, sensor (`attached` or `open`), vexc, v_tp and v_tn (other columns are ignored).
+The procedure takes the gain from the difference and the offset from the sum, with the signs of the
+self-test and offset benches (benches/selftest.sp, benches/offset.sp): gain = -(V_tp - V_tn)/2/Vexc,
+gain_err_pct = 100 (gain/(2 Ct/Cf) - 1), offset_ff = -(V_tp + V_tn)/2/(4 Vexc/Cf), with the drawn
+Ct = 120 fF and Cf = 1.44 pF. OUT.csv has one row a die: die, sensor, gain, gain_err_pct, offset_ff,
+result (pass or fail) and failed (the limits that the die misses). The limits are the specification's self-test
+gain (within +-3 % of the drawn ratio) and offset (within +-1 fF) rows, read from peacap/tester_limits.toml
+with the drawn Ct and Cf; `--limits` names another table of the same form. Every die passes or fails by the
+same limits, sensor attached or open. The command prints one line, such as
+`9 dies: 4 pass, 5 fail; worst gain error -200.1 % (die SC01), worst offset +30.82 fF (die SB01)`, and
+exits 0, failing dies included. A missing column, an empty cell, a non-number, a Vexc of zero or below, a
+duplicate or empty die id, a sensor value other than `attached` or `open`, or an empty file stops it with
+exit 2 and a one-line error that names the line (and column). It then writes no results file.
+tests/test_tester.py checks the procedure on tests/cases/tester_dies.csv, which it generates: the dies at tt,
+slow and fast are the self-test bench's S/H-output figures from CI of commit 5700da7, on the extracted
+core. Faulty dies are built from the tt die.
 
 ## Set-up
 Needs the kit under $PDK_ROOT (ihp-sg13g2), ngspice, KLayout (with the kit's PCells through
