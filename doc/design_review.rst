@@ -176,9 +176,13 @@ The core drawn by ``layout/core.py``, extracted by Magic (capacitance only) with
 - **offset, mismatch off** (``--samples 0``): attempt 1 (pre_layout=0 restored) 1.65 fF, e_mv 3.89, AOP at
   P2A 3.6 mV below VR; attempt 2 (the quiet nets SNS, INP, INMG, X, XPB, XNB, XPT, XNT keep a free track
   level and riser slot on each side) 0.89 fF, e_mv 1.44, AOP 2.6 mV below VR; the schematic read 0.265 fF.
-  The offset row is pending (``peacap:spec:offset``). With couplings of the core split into capacitors to
-  VSS (the offset deck run by hand, not a layout): those of XPB and XNB alone bring it to 0.24 fF (e_mv
-  -1.49); the other groups leave 0.75-0.96 fF (doc/design-notes.md).
+  With couplings of the core split into capacitors to VSS (the offset deck run by hand, not a layout):
+  those of XPB and XNB alone bring it to 0.24 fF (e_mv -1.49); the other groups leave 0.75-0.96 fF
+  (doc/design-notes.md). Attempt 3 (Cx drawn right above its switches, XPB/XNB tracks 19 and 24 um)
+  0.895 fF, e_mv +1.49: the couplings that matter are the 0.55 fF from XPB/XNB to the clocks at the servo's
+  switches (split alone: 0.178 fF). Attempt 4 (Cx 500 fF from 166 fF, cells/cmfb.spice and the layout)
+  0.430 fF, e_mv -0.58; the 20 mismatch samples (``signoff sim signoff/peacap.toml offset --corner tt``,
+  2026-12-23) 0.057 to 0.739 fF, all within the limit; the offset row left the pending list.
 - **noise** (``signoff sim signoff/peacap.toml noise --corner tt``): 10.03 aF, dynamic range 76.96 dB
   (estimate from .noise plus sampled kT/C).
 - **CI of 5700da7** (clean clone, 2026-12-23; phase generator without the P1E/P1A keepers): every transient

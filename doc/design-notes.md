@@ -280,7 +280,10 @@ from schematic simulations with `signoff sim` in working folders outside the rep
   servo's gain per cycle 2 Cx/Ci goes from 0.167 to 0.5) and the layout's row reflowed (core 56288 um^2).
   Drawn and extracted: offset 0.430 fF with e_mv -0.58 (tt, mismatch off, signoff sim offset --samples 0);
   loop bench at tt, slow and fast: every phase margin met (pm_dm_p1 59.27 deg at fast, 58.86 before), NMOS
-  saturation margins at full scale 100 mV or more at fast.
+  saturation margins at full scale 100 mV or more at fast; the 20 mismatch samples (signoff sim offset, tt)
+  0.057 to 0.739 fF, all within 1 fF; power-up (make powerup's deck at tt) CM within 0.1 mV of its final
+  value from cycle 35 (28 before: the faster servo rings, -4.6 to -0.2 mV over cycles 20-25) and the S/H
+  within 0.1 % from cycle 24 (29 before), both ahead of the benches' cycle-46 read.
 - **A 5 ns step limit saves a quarter of the steps only** (CI time, pending ci_time). The selftest and
   channel decks at slow with `tran 5n` took 78 and 83 thousand points in their first run against 109 and
   104 thousand at 2 ns (2026-12-23, signoff sim, stopped after the first run, not kept): the step control
