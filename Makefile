@@ -10,11 +10,15 @@ KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: demo check test layout extract layout-png signoff sim table pending crossings powerup supplytone variants variants-linearity clean
+.PHONY: demo model check test layout extract layout-png signoff sim table pending crossings powerup supplytone variants variants-linearity clean
 
 ## demo: the whole channel at typical (channel bench), printing its figures
 demo:
 	signoff sim $(CONFIG) channel --corner tt
+
+## model: the channel model's figures at typical (block simulations, the comparison transient, then the 1 s record)
+model:
+	signoff sim $(CONFIG) model --corner tt
 
 ## check: what CI runs: the project's tests, the core's layout, then the whole sign-off run of both configurations
 check: test extract signoff

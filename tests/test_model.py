@@ -1,0 +1,197 @@
+"""Tests of the channel model's equations, its THD measure and its parameter reading (peacap/model.py)."""
+
+import math
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+from peacap import model
+
+CF, VEXC = 1.44e-12, 3.3
+INFINITE = (math.inf, math.inf, math.inf)
+
+
+def ideal_parameters(**changes):
+    """Typed-in parameters of an ideal channel: infinite gain, no injection, unity S/H and followers."""
+    params = model.Parameters(vexc=VEXC, cf=CF, cp=0.0, csns=12e-12, levels_v=(-0.5, 0.0, 0.5), gain=INFINITE,
+                              q_inj=0.0, sh_gain=1.0, sh_memory=2 / 3, follower_gain=1.0, pole_hz=31.5e3)
+    return replace(params, **changes)
+
+
+def table(params):
+    """The name = value table that from_values reads, for the given parameters."""
+    values = {name: getattr(params, name) for name in model.BOUNDS}
+    values.update({f"a_lvl{i}": v for i, v in enumerate(params.levels_v)})
+    values.update({f"a_gain{i}": g for i, g in enumerate(params.gain)})
+    return values
+
+
+# ---- THD measure
+
+def test_pure_tone_has_no_distortion():
+    record = np.sin(2 * np.pi * 100 * np.arange(500_000) / 500e3)
+    assert model.thd_dbc(record) < -150
+
+
+@pytest.mark.parametrize("order, level_dbc", [(2, -50.0), (3, -70.0), (5, -60.0)])
+def test_added_harmonic_reads_its_own_level(order, level_dbc):
+    t = np.arange(500_000) / 500e3
+    record = np.sin(2 * np.pi * 100 * t) + 10 ** (level_dbc / 20) * np.sin(2 * np.pi * 100 * order * t + 0.3)
+    assert model.thd_dbc(record) == pytest.approx(level_dbc, abs=0.5)
+
+
+@pytest.mark.parametrize("levels", [(-60.0, -66.0), (-66.0, -60.0)])
+def test_two_harmonics_add_in_power_in_either_order(levels):
+    t = np.arange(500_000) / 500e3
+    record = (np.sin(2 * np.pi * 100 * t) + 10 ** (levels[0] / 20) * np.sin(2 * np.pi * 200 * t)
+              + 10 ** (levels[1] / 20) * np.sin(2 * np.pi * 400 * t))
+    expected = 10 * math.log10(10 ** (levels[0] / 10) + 10 ** (levels[1] / 10))
+    assert model.thd_dbc(record) == pytest.approx(expected, abs=0.5)
+
+
+def test_a_sixth_harmonic_is_not_counted():
+    t = np.arange(500_000) / 500e3
+    record = np.sin(2 * np.pi * 100 * t) + 1e-2 * np.sin(2 * np.pi * 600 * t)
+    assert model.thd_dbc(record) < -150
+
+
+def test_a_tone_off_bin_fails():
+    with pytest.raises(model.ModelError):
+        model.thd_dbc(np.sin(np.arange(1000)), fs_hz=500e3, f_hz=100)
+
+
+# ---- transfer
+
+def test_transfer_is_the_charge_conservation_value_with_infinite_gain():
+    params = ideal_parameters()
+    assert model.full_scale(params) == pytest.approx(4 * VEXC * 100e-15 / CF, rel=1e-9)
+
+
+def test_plus_dc_pulls_the_output_down():
+    out = model.channel(np.full(300, 100e-15), ideal_parameters())
+    assert out[-1] == pytest.approx(-4 * VEXC * 100e-15 / CF, rel=1e-9)
+
+
+@pytest.mark.parametrize("wrong", [dict(cf=2 * CF), dict(vexc=VEXC / 2)])
+def test_a_factor_of_two_fails_the_known_answer(wrong):
+    expected = 4 * VEXC * 100e-15 / CF
+    assert model.full_scale(ideal_parameters(**wrong)) != pytest.approx(expected, rel=0.01)
+    assert model.agreement_pct(model.full_scale(ideal_parameters(**wrong)), VEXC, expected, VEXC) == pytest.approx(-50, abs=1e-6)
+
+
+def test_a_swapped_sign_fails_the_agreement():
+    params = ideal_parameters()
+    # a transfer whose +dC pushes the output up reads a negative full scale
+    plus, minus = (model.channel(np.full(300, -sign * 100e-15), params)[-1] for sign in (1, -1))
+    swapped = -(plus - minus) / 2
+    model_fs = model.full_scale(params)
+    assert swapped < 0
+    assert model.agreement_pct(model_fs, VEXC, swapped, VEXC) == pytest.approx(-200, abs=1e-6)
+    assert model.agreement_pct(model_fs, VEXC, model_fs, VEXC) == pytest.approx(0, abs=1e-9)
+
+
+def test_coupling_adds_to_the_feedback_capacitance():
+    params = ideal_parameters(cp=0.03e-12)
+    assert model.full_scale(params) == pytest.approx(4 * VEXC * 100e-15 / (CF + 0.03e-12), rel=1e-9)
+
+
+def test_constant_finite_gain_gives_the_gain_error_1_over_a_beta():
+    gain = 1000.0
+    params = ideal_parameters(gain=(gain, gain, gain))
+    beta = CF / (CF + 12e-12)
+    expected = 4 * VEXC * 100e-15 / CF / (1 + 1 / (gain * beta))
+    assert model.full_scale(params) == pytest.approx(expected, rel=1e-6)
+
+
+def test_injected_charge_is_an_offset_only():
+    params = ideal_parameters(q_inj=2 * VEXC * 1e-15)           # the charge of 1 fF of imbalance
+    zero = model.channel(np.zeros(300), params)[-1]
+    assert zero == pytest.approx(-4 * VEXC * 1e-15 / CF, rel=1e-9)
+    assert model.full_scale(params) == pytest.approx(4 * VEXC * 100e-15 / CF, rel=1e-9)
+
+
+def test_sh_memory_and_filter_pole():
+    params = ideal_parameters(sh_memory=0.5, pole_hz=1e9)      # filter pole far away: exp(-2 pi 2000) ~ 0
+    out = model.channel(np.full(4, 100e-15), params)
+    final = -4 * VEXC * 100e-15 / CF
+    assert out[:3] == pytest.approx([final * 0.5, final * 0.75, final * 0.875], rel=1e-9)
+    pole = model.first_order(np.ones(3), 0.25, 2.0)
+    assert pole == pytest.approx([1.5, 1.875, 1.96875], rel=1e-12)
+
+
+def test_gain_that_falls_at_one_end_makes_distortion():
+    good = ideal_parameters(levels_v=(-0.46, 0.0, 0.46), gain=(6000.0, 6000.0, 6000.0))
+    bent = replace(good, gain=(20.0, 6000.0, 6000.0))
+    dc = model.tone(500_000)
+    assert model.thd_dbc(model.channel(dc, good)) < -100
+    assert model.thd_dbc(model.channel(dc, bent)) > -60
+
+
+def test_seeded_noise_reads_its_in_band_level():
+    # 1e-8 V^2 a sample at AOP - AON: 1/250 of it in 1 kHz, over the gain 4*Vexc/Cf per farad
+    params = ideal_parameters(n_amp=1e-8)
+    expected_af = math.sqrt(1e-8 / 250) / (4 * VEXC / CF) * 1e18
+    assert model.in_band_noise_af(params) == pytest.approx(expected_af, rel=0.1)
+    assert model.in_band_noise_af(params) == model.in_band_noise_af(params)
+
+
+# ---- parameters
+
+def test_parameters_read_from_a_table():
+    params = ideal_parameters(gain=(900.0, 1000.0, 950.0))
+    read = model.from_values(table(params))
+    assert read.gain == params.gain and read.cf == CF and read.levels_v == params.levels_v
+
+
+@pytest.mark.parametrize("name", ["cf", "cp", "vexc", "csns", "sh_gain", "pole_hz", "n_out", "a_gain1"])
+def test_a_missing_parameter_fails_by_name(name):
+    values = table(ideal_parameters(gain=(900.0, 1000.0, 950.0)))
+    del values[name]
+    with pytest.raises(model.ModelError, match=name):
+        model.from_values(values)
+
+
+@pytest.mark.parametrize("name, value", [("cf", "1.44p"), ("cf", "nan"), ("vexc", None), ("a_lvl2", "x"),
+                                         ("cf", 1.44), ("sh_memory", 1.2), ("a_gain0", 0.5)])
+def test_a_garbled_parameter_fails(name, value):
+    values = table(ideal_parameters(gain=(900.0, 1000.0, 950.0)))
+    values[name] = value
+    with pytest.raises(model.ModelError):
+        model.from_values(values)
+
+
+def test_levels_out_of_order_fail():
+    values = table(ideal_parameters(gain=(900.0, 1000.0, 950.0)))
+    values["a_lvl0"], values["a_lvl1"] = 0.0, -0.5
+    with pytest.raises(model.ModelError, match="rise"):
+        model.from_values(values)
+
+
+def test_no_gain_table_fails():
+    values = {k: v for k, v in table(ideal_parameters(gain=(900.0, 1000.0, 950.0))).items() if not k.startswith("a_")}
+    with pytest.raises(model.ModelError, match="gain table"):
+        model.from_values(values)
+
+
+def test_printed_values_are_read_and_a_missing_or_garbled_one_fails():
+    log = "t_0 = 6.28e+02\ngn_0 = 9.33\nbad = 1.2.3\n"
+    assert model.parse_values(log, ["t_0", "gn_0"], "gain") == {"t_0": 628.0, "gn_0": 9.33}
+    with pytest.raises(model.ModelError, match="no value for lvl_0"):
+        model.parse_values(log, ["lvl_0"], "gain")
+    with pytest.raises(model.ModelError, match="not a number"):
+        model.parse_values(log, ["bad"], "gain")
+
+
+def test_decks_refuse_a_circuit_they_cannot_read():
+    with pytest.raises(model.ModelError, match="C1"):
+        model.gain_deck("Vfs afs sns DC 0\n")
+    with pytest.raises(model.ModelError, match="harness"):
+        model.comparison_deck("* no include here\n", "", "")
+
+
+def test_gain_deck_steps_the_swing_from_minus_to_plus_full_scale():
+    deck = model.gain_deck("C1 exp sns 5p\nVfs afs sns DC 0\n")
+    fractions = [float(line.split("*")[0].split("=")[1]) for line in deck.splitlines() if line.startswith("let vfsx")]
+    assert fractions == pytest.approx(list(np.linspace(-1, 1, model.GAIN_LEVELS)))
+    assert "Vexq exq exp DC 0 AC 0" in deck
