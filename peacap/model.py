@@ -72,7 +72,8 @@ class Parameters:
 
 
 BOUNDS = {
-    "vexc": (1.0, 5.0), "cf": (0.5e-12, 5e-12), "cp": (-0.5e-12, 0.5e-12), "csns": (1e-12, 50e-12), "q_inj": (-1e-12, 1e-12),
+    "vexc": (1.0, 5.0), "cf": (0.5e-12, 5e-12), "cp": (-0.5e-12, 0.5e-12), "csns": (1e-12, 50e-12),
+    "q_inj": (-1e-12, 1e-12),
     "sh_gain": (0.5, 1.5), "sh_memory": (0.0, 0.95), "follower_gain": (0.5, 1.5), "pole_hz": (1e3, 1e7),
     "n_amp": (0.0, 1e-3), "n_sh": (0.0, 1e-3), "n_out": (0.0, 1e-3),
 }
@@ -113,7 +114,7 @@ def from_values(values):
     if count == 0:
         raise ModelError("parameter a_lvl0 (the gain table) is missing")
     fields = {}
-    for name in ("vexc", "cf", "cp", "csns", "q_inj", "sh_gain", "sh_memory", "follower_gain", "pole_hz", "n_amp", "n_sh", "n_out"):
+    for name in BOUNDS:
         if name not in values:
             raise ModelError(f"parameter {name} is missing")
         fields[name] = _number(name, values[name])
@@ -200,8 +201,11 @@ def channel(dc, params, rng=None):
     - charge: Q = 2*Vexc*dC + q_inj (q_inj: what S1 and the in+ sampler leave on SNS, input-referred)
     - amplifier: AOP - VR from the finite-gain charge transfer; the CM loop makes AON - VR = -(AOP - VR),
       so AOP - AON = 2*(AOP - VR), plus the amplifier's sampled noise
-    - S/H: SH[k] = m*SH[k-1] + (1 - m)*g_sh*(AOP - AON)[k], m = Ch/(Cs + Ch), plus sampled kT/C
-    - followers and filter: g_buf times a one-pole low-pass, exp(-2*pi*f_p/fs) per cycle, plus their noise
+    - S/H (cells/sh.spice): SH[k] = m*SH[k-1] + (1 - m)*g_sh*(AOP - AON)[k], m = Ch/(Cs + Ch), plus its
+      sampled kT/C
+    - followers and filter (cells/buffer.spice, cells/lpf.spice): g_buf times a one-pole low-pass,
+      exp(-2*pi*f_p/fs) per cycle, plus their own noise
+    The noise parts are those of peacap/noise.py: white per sample, so 1/250 of each folds into 1 kHz.
     rng: a numpy Generator for the noise (seeded by the caller); None gives the noiseless transfer.
     """
     dc = np.asarray(dc, dtype=float)
@@ -428,8 +432,10 @@ def comparison_deck(harness, peacap_cell, cfprobe):
     for j, t in enumerate(READS_S, 1):
         control += [f"meas tran tr_out_{j} avg outdv from={t - 2e-6:.6g} to={t:.6g}",
                     f"meas tran tr_sh_{j} find shdv at={t:.6g}", f"meas tran tr_shb_{j} find shdv at={t - 4e-6:.6g}",
-                    f"meas tran exp2_{j} find v(exp) at={t - 0.5e-6:.6g}", f"meas tran exp1_{j} find v(exp) at={t - 1.5e-6:.6g}",
-                    f"meas tran exn2_{j} find v(exn) at={t - 0.5e-6:.6g}", f"meas tran exn1_{j} find v(exn) at={t - 1.5e-6:.6g}",
+                    f"meas tran exp2_{j} find v(exp) at={t - 0.5e-6:.6g}",
+                    f"meas tran exp1_{j} find v(exp) at={t - 1.5e-6:.6g}",
+                    f"meas tran exn2_{j} find v(exn) at={t - 0.5e-6:.6g}",
+                    f"meas tran exn1_{j} find v(exn) at={t - 1.5e-6:.6g}",
                     f"let tr_vexc_{j} = (exp2_{j} - exp1_{j} + exn1_{j} - exn2_{j})/2",
                     f"print tr_out_{j} tr_sh_{j} tr_shb_{j} tr_vexc_{j}"]
     control += [".endc"]
@@ -486,7 +492,8 @@ def reduce_logs(logs, vdd, temp_c, netlist):
                                                    "tr_shb_2", "tr_vexc_1", "tr_vexc_2"], "comparison")
     if comparison["reached"] < STOP_S * (1 - 1e-6):
         raise ModelError(f"the comparison transient stopped at {comparison['reached']:.6g} s of {STOP_S:.6g} s")
-    gain_names = ["cf_ac_f", "cf_eff_f", "cf_side_f"] + [f"{k}_{i}" for i in range(GAIN_LEVELS) for k in ("lvl", "t", "gn")]
+    gain_names = ["cf_ac_f", "cf_eff_f", "cf_side_f"]
+    gain_names += [f"{k}_{i}" for i in range(GAIN_LEVELS) for k in ("lvl", "t", "gn")]
     gain = parse_values(logs["gain"], gain_names, "gain")
     sh = parse_values(logs["sh"], ["reached", "cf_probe_f", "in_1", "in_2", "sh_1", "sh_2", "shb_1", "shb_2", "out_1",
                                    "out_2"], "sh")
@@ -498,12 +505,15 @@ def reduce_logs(logs, vdd, temp_c, netlist):
     # Cf: the drawn array at the corner (benches/cfprobe.inc); cp: the held-P2 charge gain's surplus over it
     cf = sh["cf_probe_f"]
     cp = gain["cf_eff_f"] - cf
+
+    # Csns from the noise gain 1/beta = 1 + Csns/Cf; A = T/beta at each level
     middle = GAIN_LEVELS // 2
     g_n = gain[f"gn_{middle}"]
     csns = (g_n - 1) * (cf + cp)
     beta = feedback_factor(cf + cp, csns)
     levels = tuple(gain[f"lvl_{i}"] for i in range(GAIN_LEVELS))
     gains = tuple(gain[f"t_{i}"] / beta for i in range(GAIN_LEVELS))
+
     # Check that the S/H outputs have settled. The S/H run allows 100 uV over the last two cycles, as the
     # channel bench does; the comparison's second point follows a step of twice full scale with 24 cycles
     # of the S/H's 2/3 memory, which leaves about 140 uV there, so it is allowed COMPARISON_SETTLE_UV.
@@ -514,12 +524,16 @@ def reduce_logs(logs, vdd, temp_c, netlist):
                           abs(comparison["tr_sh_2"] - comparison["tr_shb_2"]))
     if settle_uv > COMPARISON_SETTLE_UV:
         raise ModelError(f"unsettled: the comparison's S/H output moved {settle_uv:.4g} uV over its last two cycles")
+
+    # S/H and followers' gains between the two levels; the S/H memory from its drawn capacitors
     sh_gain = (sh["sh_1"] - sh["sh_2"]) / (sh["in_1"] - sh["in_2"])
     follower_gain = (sh["out_1"] - sh["out_2"]) / (sh["sh_1"] - sh["sh_2"])
     cs, ch = noise.sh_capacitors(netlist)
     scale = cf / (noise.CF_UNITS * noise.cmim_typical(noise.UNIT_UM, noise.UNIT_UM))
     n_amp, n_sh, n_out = noise_parameters(noise_values, temp_c, cs * scale)
-    # the residual charge: the comparison's sum at the pins, referred to SNS through the model's own gain
+
+    # Take the residual charge from the comparison's sum at the pins, referred to SNS through the model's
+    # gain. It holds every offset of the channel, not only S1's and the in+ sampler's, and moves neither figure.
     transistor_fs = -(comparison["tr_out_1"] - comparison["tr_out_2"]) / 2
     transistor_offset = (comparison["tr_out_1"] + comparison["tr_out_2"]) / 2
     q_inj = -transistor_offset / (2 / (cf + cp) * sh_gain * follower_gain)
@@ -529,9 +543,11 @@ def reduce_logs(logs, vdd, temp_c, netlist):
     values.update({f"a_lvl{i}": level for i, level in enumerate(levels)})
     values.update({f"a_gain{i}": g for i, g in enumerate(gains)})
     params = from_values(values)
-    extra = {"cf_ac_pf": gain["cf_ac_f"] * 1e12, "cf_eff_pf": gain["cf_eff_f"] * 1e12, "cf_side_pf": gain["cf_side_f"] * 1e12, "cf_noise_pf": noise_values["cf_f"] * 1e12,
-             "gn_noise_10k": noise_values["g_n"], "g_low": followers["g_low"], "settle_uv": settle_uv, "sh_settle_uv": sh_settle_uv,
-             "transistor_fs_v": transistor_fs, "transistor_vexc": (comparison["tr_vexc_1"] + comparison["tr_vexc_2"]) / 2,
+    extra = {"cf_ac_pf": gain["cf_ac_f"] * 1e12, "cf_eff_pf": gain["cf_eff_f"] * 1e12,
+             "cf_side_pf": gain["cf_side_f"] * 1e12, "cf_noise_pf": noise_values["cf_f"] * 1e12,
+             "gn_noise_10k": noise_values["g_n"], "g_low": followers["g_low"], "settle_uv": settle_uv,
+             "sh_settle_uv": sh_settle_uv, "transistor_fs_v": transistor_fs,
+             "transistor_vexc": (comparison["tr_vexc_1"] + comparison["tr_vexc_2"]) / 2,
              "transistor_sh_fs_v": -(comparison["tr_sh_1"] - comparison["tr_sh_2"]) / 2}
     return params, extra
 
@@ -557,7 +573,8 @@ def figures(params, extra):
                              / (4 * FULL_SCALE_F / params.cf),
         "transistor_sh_fs_v": extra["transistor_sh_fs_v"],
         "fs_err_drawn_cf_pct": 100 * (full_scale(replace(params, cp=0.0)) / params.vexc / transistor_ratio - 1),
-        "cf_ac_pf": extra["cf_ac_pf"], "cf_eff_pf": extra["cf_eff_pf"], "cf_side_pf": extra["cf_side_pf"], "cf_noise_pf": extra["cf_noise_pf"],
+        "cf_ac_pf": extra["cf_ac_pf"], "cf_eff_pf": extra["cf_eff_pf"], "cf_side_pf": extra["cf_side_pf"],
+        "cf_noise_pf": extra["cf_noise_pf"],
         "gn_noise_10k": extra["gn_noise_10k"], "follower_gain_ac": extra["g_low"], "settle_uv": extra["settle_uv"],
         "sh_settle_uv": extra["sh_settle_uv"],
         "thd_dbc": thd,

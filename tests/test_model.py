@@ -77,7 +77,8 @@ def test_plus_dc_pulls_the_output_down():
 def test_a_factor_of_two_fails_the_known_answer(wrong):
     expected = 4 * VEXC * 100e-15 / CF
     assert model.full_scale(ideal_parameters(**wrong)) != pytest.approx(expected, rel=0.01)
-    assert model.agreement_pct(model.full_scale(ideal_parameters(**wrong)), VEXC, expected, VEXC) == pytest.approx(-50, abs=1e-6)
+    agreement = model.agreement_pct(model.full_scale(ideal_parameters(**wrong)), VEXC, expected, VEXC)
+    assert agreement == pytest.approx(-50, abs=1e-6)
 
 
 def test_a_swapped_sign_fails_the_agreement():
