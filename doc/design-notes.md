@@ -216,6 +216,14 @@ from schematic simulations with `signoff sim` in working folders outside the rep
 - **The held-P1 noise at SNS rose from 4.8e-9 to 7.3e-9 V^2** when the held-P1 runs took P1E low (INP
   floating on its 1 pF hold, the state when S1 opens). Not yet separated; n_p1 is now the largest part.
 
+## Channel model (peacap/model.py)
+- **The drawn Cf alone left the model 1.6 % above the transistors.** Model bench at tt and slow
+  (2026-12-23): with Cf from the 12 bench units (1.457 / 1.601 pF) the model's full scale read +1.63 / +1.64 %
+  against the comparison transient. Cause: on the extracted core the charge sees 24.4 fF more feedback
+  capacitance, measured by the held-P2 charge gain (an AC source in series with the 5 pF plate C1). AOP alone
+  reads 1.474 pF at tt, so SNS's couplings to the AOP side add 17 fF, and AON moves 1 % less than AOP.
+  Fix: the model takes that surplus as its parameter cp; fs_err_pct then reads -0.04 / +0.11 %.
+
 ## Core layout (layout/core.py) and the extracted core
 - **A failed layout script exited 0.** klayout -zz -r turns `raise SystemExit("...")` into a silent exit
   with status 0, so a stopped script looked like a built GDS. Fix: the script raises RuntimeError, which
