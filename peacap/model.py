@@ -143,7 +143,7 @@ def feedback_factor(cf, csns):
 
 
 def input_swing(params, vo):
-    """The op-amp's input (SNS - INP, sign flipped) that holds AOP - VR at vo: integral of dv/A(v) from 0.
+    """The op-amp's input INP - SNS that holds AOP - VR at vo: the integral of dv/A(v) from 0 to vo.
 
     A(v) is linear between the table's levels and constant beyond its ends; for a constant A this is vo/A.
     """
@@ -198,14 +198,16 @@ def first_order(x, pole, gain=1.0):
 def channel(dc, params, rng=None):
     """Differential output at the pins (OUTP - OUTN) for one imbalance value dC per clock cycle.
 
-    - charge: Q = 2*Vexc*dC + q_inj (q_inj: what S1 and the in+ sampler leave on SNS, input-referred)
+    - charge: Q = 2*Vexc*dC + q_inj (q_inj: the residual charge that S1 and the in+ sampler leave on SNS;
+      the bench takes it from the comparison transient's sum, which holds every offset of the channel)
     - amplifier: AOP - VR from the finite-gain charge transfer; the CM loop makes AON - VR = -(AOP - VR),
       so AOP - AON = 2*(AOP - VR), plus the amplifier's sampled noise
     - S/H (cells/sh.spice): SH[k] = m*SH[k-1] + (1 - m)*g_sh*(AOP - AON)[k], m = Ch/(Cs + Ch), plus its
       sampled kT/C
     - followers and filter (cells/buffer.spice, cells/lpf.spice): g_buf times a one-pole low-pass,
       exp(-2*pi*f_p/fs) per cycle, plus their own noise
-    The noise parts are those of peacap/noise.py: white per sample, so 1/250 of each folds into 1 kHz.
+    The noise parts are those of peacap/noise.py less its CM-path and in+ hold parts: white per sample, so
+    1/250 of each folds into 1 kHz.
     rng: a numpy Generator for the noise (seeded by the caller); None gives the noiseless transfer.
     """
     dc = np.asarray(dc, dtype=float)
@@ -237,7 +239,8 @@ def full_scale(params):
 
 
 def agreement_pct(model_fs, model_vexc, transistor_fs, transistor_vexc):
-    """The model's full scale over its excitation against the transistors' over theirs: 100*(model/transistors - 1)."""
+    """The model's full scale over its excitation against the transistors' over theirs, in %:
+    100*(model/transistors - 1)."""
     if transistor_fs == 0 or model_vexc <= 0 or transistor_vexc <= 0:
         raise ModelError(f"cannot compare full scales {model_fs:.4g} V / {model_vexc:.4g} V and "
                          f"{transistor_fs:.4g} V / {transistor_vexc:.4g} V")
