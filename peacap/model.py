@@ -206,7 +206,7 @@ def channel(dc, params, rng=None):
       sampled kT/C
     - followers and filter (cells/buffer.spice, cells/lpf.spice): g_buf times a one-pole low-pass,
       exp(-2*pi*f_p/fs) per cycle, plus their own noise
-    The noise parts are those of peacap/noise.py less its CM-path and in+ hold parts: white per sample, so
+    The noise parts are those of peacap/noise.py less its CM-path part: white per sample, so
     1/250 of each folds into 1 kHz.
     rng: a numpy Generator for the noise (seeded by the caller); None gives the noiseless transfer.
     """
@@ -445,11 +445,12 @@ def comparison_deck(harness, peacap_cell, cfprobe):
     return "\n".join(lines) + "\n" + "\n".join(control)
 
 
-def noise_parameters(v, temp_c, cs):
-    """Per-sample variances from the held-phase .noise run (peacap/noise.py's parts n_p2, n_p1 and n_sh) and
-    the followers' in-band variance. The CM path's part (servo step run) and the in+ hold's kT/C (phase
-    generator run) are not included."""
-    n_amp = v["n_p2"] + 4 * (v["g_n"] ** 2 * v["n_p1_sns"] + v["n_p1_cfx"])
+def noise_parameters(v, temp_c, cs, c_h, lead_s):
+    """Per-sample variances of peacap/noise.py's parts n_p2, n_p1, n_inp and n_sh, and the followers' in-band
+    variance, from the held-phase .noise run and the phase generator's P1E lead. The CM path's part (its
+    servo step run, a clocked transient) is not included."""
+    n_inp = noise.in_plus_variance(c_h, temp_c, lead_s, v["fc_p1_hz"], v["g_n"])
+    n_amp = v["n_p2"] + 4 * (v["g_n"] ** 2 * v["n_p1_sns"] + v["n_p1_cfx"]) + n_inp
     n_sh = 2 * SH_SHARE_WEIGHT * K_BOLTZMANN * (temp_c + 273.15) / cs
     return n_amp, n_sh, v["n_buf"]
 
@@ -472,6 +473,8 @@ def simulate(folder, header, netlist, vdd, temp_c, root=Path(".")):
         "sh": title + "S/H gain, followers' gain and Cf, from power-up\n" + header + netlist + sh_deck(vdd, cfprobe)
               + "\n.end\n",
         "followers": title + "filter pole\n" + header + netlist + followers_deck() + "\n.end\n",
+        "lead": title + "P1E lead from the phase generator\n" + header + netlist + noise.lead_deck_body()
+                + "\n.end\n",
     }
     logs, errors = {}, []
     with concurrent.futures.ThreadPoolExecutor(max_workers=MAX_PARALLEL) as pool:
@@ -489,7 +492,7 @@ def simulate(folder, header, netlist, vdd, temp_c, root=Path(".")):
     return logs
 
 
-def reduce_logs(logs, vdd, temp_c, netlist):
+def reduce_logs(logs, vdd, temp_c, netlist, lead_s):
     """Parameters and the transistors' full scale from the block simulations' printed values."""
     comparison = parse_values(logs["comparison"], ["reached", "tr_out_1", "tr_out_2", "tr_sh_1", "tr_sh_2", "tr_shb_1",
                                                    "tr_shb_2", "tr_vexc_1", "tr_vexc_2"], "comparison")
@@ -503,7 +506,8 @@ def reduce_logs(logs, vdd, temp_c, netlist):
     if sh["reached"] < SH_STOP_S * (1 - 1e-6):
         raise ModelError(f"the S/H run stopped at {sh['reached']:.6g} s of {SH_STOP_S:.6g} s")
     followers = parse_values(logs["followers"], ["g_low", "pole_hz"], "followers")
-    noise_values = parse_values(logs["noise"], ["cf_f", "n_p1_sns", "n_p1_cfx", "n_buf", "n_p2", "g_n"], "noise")
+    noise_values = parse_values(logs["noise"], ["cf_f", "n_p1_sns", "n_p1_cfx", "n_buf", "n_p2", "g_n", "fc_p1_hz"],
+                                "noise")
 
     # Cf: the drawn array at the corner (benches/cfprobe.inc); cp: the held-P2 charge gain's surplus over it
     cf = sh["cf_probe_f"]
@@ -533,7 +537,7 @@ def reduce_logs(logs, vdd, temp_c, netlist):
     follower_gain = (sh["out_1"] - sh["out_2"]) / (sh["sh_1"] - sh["sh_2"])
     cs, ch = noise.sh_capacitors(netlist)
     scale = cf / (noise.CF_UNITS * noise.cmim_typical(noise.UNIT_UM, noise.UNIT_UM))
-    n_amp, n_sh, n_out = noise_parameters(noise_values, temp_c, cs * scale)
+    n_amp, n_sh, n_out = noise_parameters(noise_values, temp_c, cs * scale, noise.in_plus_hold(netlist) * scale, lead_s)
 
     # Take the residual charge from the comparison's sum at the pins, referred to SNS through the model's
     # gain. It holds every offset of the channel, not only S1's and the in+ sampler's, and moves neither figure.
@@ -548,7 +552,8 @@ def reduce_logs(logs, vdd, temp_c, netlist):
     params = from_values(values)
     extra = {"cf_ac_pf": gain["cf_ac_f"] * 1e12, "cf_eff_pf": gain["cf_eff_f"] * 1e12,
              "cf_side_pf": gain["cf_side_f"] * 1e12, "cf_noise_pf": noise_values["cf_f"] * 1e12,
-             "gn_noise_10k": noise_values["g_n"], "g_low": followers["g_low"], "settle_uv": settle_uv,
+             "gn_noise_10k": noise_values["g_n"], "p1e_lead_ns": lead_s * 1e9, "g_low": followers["g_low"],
+             "settle_uv": settle_uv,
              "sh_settle_uv": sh_settle_uv, "transistor_fs_v": transistor_fs,
              "transistor_vexc": (comparison["tr_vexc_1"] + comparison["tr_vexc_2"]) / 2,
              "transistor_sh_fs_v": -(comparison["tr_sh_1"] - comparison["tr_sh_2"]) / 2}
@@ -578,7 +583,8 @@ def figures(params, extra):
         "fs_err_drawn_cf_pct": 100 * (full_scale(replace(params, cp=0.0)) / params.vexc / transistor_ratio - 1),
         "cf_ac_pf": extra["cf_ac_pf"], "cf_eff_pf": extra["cf_eff_pf"], "cf_side_pf": extra["cf_side_pf"],
         "cf_noise_pf": extra["cf_noise_pf"],
-        "gn_noise_10k": extra["gn_noise_10k"], "follower_gain_ac": extra["g_low"], "settle_uv": extra["settle_uv"],
+        "gn_noise_10k": extra["gn_noise_10k"], "p1e_lead_ns": extra["p1e_lead_ns"],
+        "follower_gain_ac": extra["g_low"], "settle_uv": extra["settle_uv"],
         "sh_settle_uv": extra["sh_settle_uv"],
         "thd_dbc": thd,
         "fs_err_pct": agreement_pct(model_fs, params.vexc, extra["transistor_fs_v"], extra["transistor_vexc"]),
@@ -595,9 +601,12 @@ def main():
         temp_c = float(os.environ["SIGNOFF_TEMP"])
     except KeyError as missing:
         raise ModelError(f"run it as signoff's command bench: {missing} is not set") from None
-    print("model: block simulations at this corner (comparison transient, gain, noise, S/H, followers)", flush=True)
+    print("model: block simulations at this corner (comparison transient, gain, noise, S/H, followers, lead)",
+          flush=True)
     logs = simulate(folder, header, netlist, vdd, temp_c)
-    params, extra = reduce_logs(logs, vdd, temp_c, netlist)
+    wave = noise.read_wrdata(folder / "lead.txt", ["time", "v(vdd)", "v(p1e)", "v(p1a)"])
+    lead_s = noise.p1e_lead(wave["time"], wave["v(vdd)"], wave["v(p1e)"], wave["v(p1a)"])
+    params, extra = reduce_logs(logs, vdd, temp_c, netlist, lead_s)
     print("model: 1 s record of a full-scale 100 Hz tone at 500 kHz", flush=True)
     for i, (level, gain) in enumerate(zip(params.levels_v, params.gain)):
         print(f"a_level_{i}_v = {level:.5g}")
