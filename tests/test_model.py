@@ -196,3 +196,75 @@ def test_gain_deck_steps_the_swing_from_minus_to_plus_full_scale():
     fractions = [float(line.split("*")[0].split("=")[1]) for line in deck.splitlines() if line.startswith("let vfsx")]
     assert fractions == pytest.approx(list(np.linspace(-1, 1, model.GAIN_LEVELS)))
     assert "Vexq exq exp DC 0 AC 0" in deck
+
+
+# ---- the bench's failure behaviour
+
+def test_main_outside_signoff_fails(monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(model.ModelError, match="command bench"):
+        model.main()
+
+
+def test_a_failed_ngspice_run_fails(monkeypatch, tmp_path):
+    class Done:
+        returncode, stdout, stderr = 1, "", "Error: unknown subckt: nokit\n"
+
+    monkeypatch.setattr(model.subprocess, "run", lambda *args, **kwargs: Done())
+    with pytest.raises(model.ModelError, match="ngspice failed on gain"):
+        model.run_ngspice(tmp_path, "gain", "* deck\n.end\n")
+    assert (tmp_path / "gain.log").read_text() == Done.stderr
+
+
+def typed_logs(reached=model.STOP_S, second_back=0.88277):
+    """Printed values of the five block simulations at tt (typed in from a model bench run)."""
+    gain = "cf_ac_f = 1.4574e-12\ncf_eff_f = 1.4818e-12\ncf_side_f = 1.4745e-12\n"
+    for i in range(model.GAIN_LEVELS):
+        gain += f"lvl_{i} = {-0.4516 + 0.1129 * i:.4f}\nt_{i} = 640.0\ngn_{i} = 9.3313\n"
+    return {
+        "comparison": (f"reached = {reached}\ntr_out_1 = -0.89764\ntr_out_2 = 0.87987\ntr_sh_1 = -0.89901\n"
+                       f"tr_sh_2 = 0.88291\ntr_shb_1 = -0.89900\ntr_shb_2 = {second_back}\ntr_vexc_1 = 3.29984\n"
+                       "tr_vexc_2 = 3.29984\n"),
+        "gain": gain,
+        "sh": ("reached = 1.245e-4\ncf_probe_f = 1.45742e-12\nin_1 = 0.916666\nin_2 = -0.916666\nsh_1 = 0.917073\n"
+               "sh_2 = -0.917067\nshb_1 = 0.917071\nshb_2 = -0.917055\nout_1 = 0.915686\nout_2 = -0.915535\n"),
+        "followers": "g_low = 0.9985\npole_hz = 31447.8\n",
+        "noise": ("cf_f = 1.4574e-12\nn_p1_sns = 3.41e-9\nn_p1_cfx = 4.28e-9\nn_buf = 1.2e-10\nn_p2 = 5.46e-7\n"
+                  "g_n = 9.346\nfc_p1_hz = 5.87e6\n"),
+    }
+
+
+SH_NETLIST = """.subckt sh VDD VSS VR AOP AON P1 P1B P2 P2B P2A P2AB SHP SHN
+XCSP TP BBP cap_cmim w=18.26u l=18.26u
+XCHP SHP VR cap_cmim w=25.82u l=25.82u
+.ends sh
+XCH INP VSS cap_cmim w=25.8u l=25.8u
+"""
+
+
+def test_typed_logs_give_the_parameters_and_agreement():
+    params, extra = model.reduce_logs(typed_logs(), 3.3, 27, SH_NETLIST, 212e-9)
+    assert params.cf == pytest.approx(1.45742e-12) and params.cp == pytest.approx(0.02438e-12, rel=1e-3)
+    assert params.sh_gain == pytest.approx(1.83414 / 1.833332, rel=1e-5)
+    assert params.sh_memory == pytest.approx(2 / 3, abs=2e-3)
+    assert extra["transistor_fs_v"] == pytest.approx((0.89764 + 0.87987) / 2)
+    figures = model.figures(params, extra)
+    assert abs(figures["fs_err_pct"]) < 0.5 and figures["thd_dbc"] < -80
+
+
+def test_a_comparison_that_stopped_early_fails():
+    with pytest.raises(model.ModelError, match="stopped"):
+        model.reduce_logs(typed_logs(reached=1.2e-4), 3.3, 27, SH_NETLIST, 212e-9)
+
+
+def test_an_unsettled_comparison_fails():
+    with pytest.raises(model.ModelError, match="unsettled"):
+        model.reduce_logs(typed_logs(second_back=0.8810), 3.3, 27, SH_NETLIST, 212e-9)
+
+
+def test_a_missing_printed_value_fails_by_name():
+    logs = typed_logs()
+    logs["gain"] = logs["gain"].replace("t_8 = 640.0\n", "")
+    with pytest.raises(model.ModelError, match="gain: ngspice printed no value for t_8"):
+        model.reduce_logs(logs, 3.3, 27, SH_NETLIST, 212e-9)
