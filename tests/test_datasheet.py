@@ -55,9 +55,21 @@ DATASHEET = (f"# Datasheet\n\nintro\n\n{ds.TABLE_START}\nold table\n{ds.TABLE_EN
              f"{ds.CURVES_START}\nold curves\n{ds.CURVES_END}\n\n## Open\n\n{ds.OPEN_START}\nold\n{ds.OPEN_END}\n")
 
 
+# Pending rows of the case build: the rows that its table leaves unmeasured or missed
+PENDING_CASE = """peacap:spec:thd               the model bench (block simulations at the corner, then the Python model) is not built yet
+peacap:spec:model_agreement   the model bench is not built yet
+peacap:spec:offset            extracted core, tt: 6 of 20 samples above 1 fF
+datasheet                     not written yet
+"""
+
+
 @pytest.fixture
-def build(tmp_path):
-    """A build folder with every run that the datasheet reads, made from the cases."""
+def build(tmp_path, monkeypatch):
+    """A build folder with every run that the datasheet reads, made from the cases, and a pending list of
+    its own (the project's signoff/pending changes as rows are met)."""
+    pending = tmp_path / "pending"
+    pending.write_text(PENDING_CASE)
+    monkeypatch.setattr(ds, "PENDING", pending)
     root = tmp_path / "build"
     spec = root / "spec"
     rows, corners = ds.read_limits()
