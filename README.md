@@ -88,9 +88,9 @@ prints thd_dbc and fs_err_pct with the model's parameters. The bench runs its bl
 held-P2 loop gain at nine output levels from -FS to +FS, the held-phase .noise run, the S/H with its phase
 generator, the followers' filter pole) beside a whole-channel transient of 72 clock cycles from power-up,
 +100 fF then -100 fF, three ngspice runs at a time, and then the Python model's 1 s record of a full-scale
-100 Hz tone at 500 kHz, which takes under a second. It takes about 13 minutes (12 min 53 s wall and 19
-CPU-minutes at tt on 2026-12-23, with other simulations sharing the machine; 13 min 24 s at slow and
-11 min 41 s at fast); the comparison transient is most of it.
+100 Hz tone at 500 kHz, which takes under a second. It takes about 13 minutes (12 min 55 s wall and 20
+CPU-minutes at tt on 2026-12-23 with Cx at 500 fF, other simulations sharing the machine; 13 min 24 s
+at slow and 11 min 41 s at fast with Cx at 166 fF); the comparison transient is most of it.
 
 ## Production test
 `python3 -m peacap.tester IN.csv OUT.csv [--limits FILE]` is the wafer tester's procedure (peacap/tester.py).
