@@ -90,3 +90,20 @@ run, all six transients ran to their end.
 
 The function row is met at both. The mismatch-off offset, 0.92 and 1.01 fF, is the extracted core's, as
 at the locked corners (pending peacap:spec:offset), and the CM error misses R5 as there.
+
+## Loop bench on the extracted core with Cx 500 fF (2026-12-24)
+Run: `signoff sim benches/sweeps.toml loop --corner slow_hot,fast_hot_low,fast_cold_high,slow_passives_fast,fast_passives_slow`
+on commit 9d27927 plus docs (the servo's sampling capacitors at 500 fF). Phase margins in degrees; the worst
+NMOS saturation margin at full scale in mV (R13). The other blocks and the channel were not rerun at the
+crossings after this change.
+
+| crossing | pm_dm_p1 | pm_dm_p2 | pm_cm_p1 | pm_cm_p2 | pm_vref | worst saturation margin |
+|---|---|---|---|---|---|---|
+| slow_hot | 64.13 | 91.10 | 79.58 | 95.28 | 88.45 | 90.0 (MN4, lo) |
+| fast_hot_low | 60.11 | 90.45 | 74.06 | 93.31 | 87.99 | 99.7 (MN4, lo) |
+| fast_cold_high | 56.30 | 89.54 | 62.77 | 89.29 | 87.52 | 69.1 (MN3, hi) |
+| slow_passives_fast | 58.30 | 90.30 | 68.86 | 91.39 | 87.79 | 74.0 (MN3, hi) |
+| fast_passives_slow | 61.87 | 90.29 | 74.01 | 91.77 | 88.20 | 84.1 (MN4, lo) |
+
+Every phase margin is met and every margin is 50 mV or more; fast_cold_high stays the thinnest crossing
+(pm_dm_p1 56.30 deg) and should join the locked corners.

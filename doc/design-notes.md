@@ -223,6 +223,12 @@ from schematic simulations with `signoff sim` in working folders outside the rep
   capacitance, measured by the held-P2 charge gain (an AC source in series with the 5 pF plate C1). AOP alone
   reads 1.474 pF at tt, so SNS's couplings to the AOP side add 17 fF, and AON moves 1 % less than AOP.
   Fix: the model takes that surplus as its parameter cp; fs_err_pct then reads -0.04 / +0.11 %.
+- **The cascode-bias fault crashed the model bench at slow, so it was not caught** (CI of 9d27927,
+  2026-12-24). With the VCN diode at a tenth of its width (tests/faults/cascode_bias_high.patch), the held-P2
+  gain deck stopped in its 1 kHz AC run at slow ('Timestep too small', trouble with node xbias.vn). The
+  bench exits non-zero when a block simulation fails, as it should, and signoff counts a crash as no catch,
+  although at tt the fault reads thd -40.5 dBc. Not fixed yet: the fault stands on the pending list; the
+  gain deck needs an operating point that it finds for a circuit this far off.
 
 ## Core layout (layout/core.py) and the extracted core
 - **A failed layout script exited 0.** klayout -zz -r turns `raise SystemExit("...")` into a silent exit
