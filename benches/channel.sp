@@ -1,23 +1,29 @@
 Peacap channel bench: whole channel at +-100 fF
-* Three transients from power-up, 46 cycles each: dC = +100 fF and -100 fF with the supply through its
-* package, then +100 fF again from an ideal supply (R14). Prints:
+* Two transients from power-up: with the supply through its package, dC = +100 fF for 46 cycles and then
+* -100 fF for 28 (reads 1 and 2; the S/H keeps 2/3 of its error a cycle, so 28 cycles leave about 20 uV of
+* a 1.8 V step); from an ideal supply, +100 fF for 46 cycles (read 3, R14). Prints:
 *   fs_pct     full scale at the pins: -(Vout(+dC) - Vout(-dC))/2 over 4*dC*Vexc/Cf, in %
 *              (Vout = OUTP - OUTN averaged over the last period; the minus: +dC pulls AOP down)
 *   fs_sh_pct  the same at the S/H output (SHP - SHN, held); gbuf = fs_pct/fs_sh_pct (R2)
 *   cf_pf      Cf at this corner, from 12 bench copies of the unit cap_cmim (R1)
 *   vexc       excitation swing: mean of the EXP and EXN steps at the pins
-*   cm_err_uv  output CM error (AOP+AON)/2 - VR at the last fall of P2A, worst of the two runs (R4, R5)
-*   settle_uv  change of the S/H output over the last two cycles, worst of the runs (R8); fs_pct is
+*   cm_err_uv  output CM error (AOP+AON)/2 - VR at the last fall of P2A, worst of reads 1 and 2 (R4, R5)
+*   settle_uv  change of the S/H output over the last two cycles, worst of the reads (R8); fs_pct is
 *              printed only when it is under 100 uV
 *   offset_ff  (Vout(+dC) + Vout(-dC))/2, input-referred, mismatch off (R3)
 *   dsupply_ff offset with the package's supply less offset with an ideal supply, input-referred (R14):
-*              the +100 fF outputs of runs 1 and 3, less the part that the change of vexc explains
+*              the +100 fF outputs of reads 1 and 3, less the part that the change of vexc explains
 *   tr_*       operating values at the end of P2 and of P1, for the loop bench's comparison (R7)
-.param dc=100f
-.param rvcm=10k tstp_on=0 tstn_on=0
+.param rvcm=10k tstp_on=0 tstn_on=0 swap_s=1
 .include harness.inc
-C1 exp sns {5p+dc}
-C2 exn sns {5p-dc}
+
+* Sensor: 4.9 pF a side plus 0.2 pF from ED = k*EXP + (1 - k)*EXN, the same charge on SNS as an imbalance
+* dC = (2k - 1)*100 fF with 5 pF a side; k falls from 1 to 0 in the middle of P1 at 96.5 us
+C1 exp sns 4.9p
+C2 exn sns 4.9p
+Cd ed sns 0.2p
+Bed ed 0 V = v(kk)*v(exp) + (1 - v(kk))*v(exn)
+Vkk kk 0 PWL(0 1 96.5u 1 96.55u 0)
 
 * Measure Cf at the corner
 .include cfprobe.inc
@@ -26,20 +32,21 @@ C2 exn sns {5p-dc}
 set noaskquit
 save vdd outp outn exp exn sns xdut.shp xdut.shn xdut.aop xdut.aon xdut.vr xdut.p2a xdut.vctl xdut.xcore.xcm_vb i(vcf)
 
-* Run +dC, -dC, then +dC from an ideal supply (each tran makes a new plot, so results are kept as strings)
-foreach run 1 2 3
-  if $run = 2
-    alter c1 = 4.9p
-    alter c2 = 5.1p
-  end
-  if $run = 3
-    alter c1 = 5.1p
-    alter c2 = 4.9p
+* Run 1 with the package: +dC for 46 cycles, -dC for 28 (reads 1 and 2); run 2 from an ideal supply, +dC
+* for 46 cycles (read 3). Each tran makes a new plot, so the reads are kept as strings.
+foreach run 1 2
+  if $run = 1
+    tran 2n 152.5u 0 10n uic
+    let tstop = 152.5u
+    set reads = ( 1 2 )
+  else
     alter rpkg = 1e-3
     alter lpkg = 1e-15
+    tran 2n 96.5u 0 10n uic
+    let tstop = 96.5u
+    set reads = ( 3 )
   end
-  tran 2n 96.5u uic
-  if time[length(time)-1] < 96.49u
+  if time[length(time)-1] < tstop - 10n
     echo "channel bench: run $run stopped early"
     quit 1
   end
@@ -47,32 +54,43 @@ foreach run 1 2 3
   let outdv = v(outp) - v(outn)
   let shdv = v(xdut.shp) - v(xdut.shn)
   meas tran icf avg i(vcf) from=0.2u to=0.9u
-  meas tran outd avg outdv from=94.4u to=96.4u
-  meas tran shd find shdv at=96.4u
-  meas tran shd2 find shdv at=92.4u
-  meas tran exp2 find v(exp) at=95.9u
-  meas tran exp1 find v(exp) at=94.9u
-  meas tran exn2 find v(exn) at=95.9u
-  meas tran exn1 find v(exn) at=94.9u
-  let tp2a = 0
-  meas tran tp2a when v(xdut.p2a)=$&half fall=last
-  if tp2a < 94.4u
-    echo "channel bench: run $run has no fall of P2A in its last cycle"
-    quit 1
-  end
-  meas tran aop_s find v(xdut.aop) when v(xdut.p2a)=$&half fall=last
-  meas tran aon_s find v(xdut.aon) when v(xdut.p2a)=$&half fall=last
-  meas tran vr_s find v(xdut.vr) when v(xdut.p2a)=$&half fall=last
-  let vexc_r = (exp2 - exp1 + exn1 - exn2)/2
-  let cm_r = 1e6*((aop_s + aon_s)/2 - vr_s)
-  let settle_r = 1e6*abs(shd - shd2)
   let cf_r = -icf*1e6
-  set outd_{$run} = "$&outd"
-  set shd_{$run} = "$&shd"
-  set vexc_{$run} = "$&vexc_r"
-  set cm_{$run} = "$&cm_r"
-  set settle_{$run} = "$&settle_r"
   set cf_pf = "$&cf_r"
+  foreach rd $reads
+*   Read at the end of the last cycle before the step (96.4 us) or before the stop (152.4 us)
+    let tr = 96.4u
+    if $rd = 2
+      let tr = 152.4u
+    end
+    let tc = tr - 2u
+    let tb = tr - 4u
+    let t2 = tr - 0.5u
+    let t1 = tr - 1.5u
+    meas tran outd avg outdv from=$&tc to=$&tr
+    meas tran shd find shdv at=$&tr
+    meas tran shd2 find shdv at=$&tb
+    meas tran exp2 find v(exp) at=$&t2
+    meas tran exp1 find v(exp) at=$&t1
+    meas tran exn2 find v(exn) at=$&t2
+    meas tran exn1 find v(exn) at=$&t1
+    let tp2a = 0
+    meas tran tp2a when v(xdut.p2a)=$&half fall=1 td=$&tc
+    if tp2a < tc or tp2a > tr
+      echo "channel bench: read $rd has no fall of P2A in its last cycle"
+      quit 1
+    end
+    meas tran aop_s find v(xdut.aop) when v(xdut.p2a)=$&half fall=1 td=$&tc
+    meas tran aon_s find v(xdut.aon) when v(xdut.p2a)=$&half fall=1 td=$&tc
+    meas tran vr_s find v(xdut.vr) when v(xdut.p2a)=$&half fall=1 td=$&tc
+    let vexc_r = (exp2 - exp1 + exn1 - exn2)/2
+    let cm_r = 1e6*((aop_s + aon_s)/2 - vr_s)
+    let settle_r = 1e6*abs(shd - shd2)
+    set outd_{$rd} = "$&outd"
+    set shd_{$rd} = "$&shd"
+    set vexc_{$rd} = "$&vexc_r"
+    set cm_{$rd} = "$&cm_r"
+    set settle_{$rd} = "$&settle_r"
+  end
   if $run = 1
     meas tran tr_vctl_p2 find v(xdut.vctl) at=95.9u
     meas tran tr_vctl_p1 find v(xdut.vctl) at=94.9u
@@ -82,9 +100,9 @@ foreach run 1 2 3
     meas tran tr_aon_p1 find v(xdut.aon) at=94.9u
     meas tran tr_vr find v(xdut.vr) at=94.9u
     print tr_vctl_p2 tr_vctl_p1 tr_vb tr_sns_p1 tr_aop_p1 tr_aon_p1 tr_vr
-*   Write the last two periods of the outputs to channel_period.txt (datasheet), from a plot of their own
+*   Write the two periods before the step (92.4-96.5 us) to channel_period.txt (datasheet), in a plot of their own
     let nw = length(time) - floor(mean(time ge 92.4u)*length(time) + 0.5)
-    let nl = length(time) - 1
+    let nl = floor(mean(time le 96.5001u)*length(time) + 0.5) - 1
     set tp = $curplot
     setplot new
     let time = {$tp}.time[{$tp}.nw,{$tp}.nl]

@@ -1,14 +1,16 @@
 * Peacap bench harness
-* The including deck defines the params rvcm, tstp_on, tstn_on and the sensor (between EXP/EXN and SNS).
+* The including deck defines the params rvcm, tstp_on, tstn_on, swap_s and the sensor (between EXP/EXN and SNS).
 * Every run starts with 'tran ... uic' from 0 V: VDD and VCM ramp up over the first 2 us, CLK stays low
 * until 4 us and then runs at 500 kHz, so the first whole phase is P1 (4-5 us) and cycle k ends at
 * 4 us + 2 us*(k+1). Nothing is preset: the CM loop, VR and the S/H reach their state by themselves
 * (benches/powerup.sp counts the cycles that takes).
 
 * Use 1 Tohm from every node to ground: long runs stopped with 'timestep too small' at clock edges without it.
-* Decks run 'tran 2n ...': with 5 ns steps the runs stopped, about once in 20 cycles, where the phase
-* generator's 0.2 us RC node tripped its Schmitt trigger; the node now passes two inverters first, and
-* the 2 ns limit stays (doc/design-notes.md)
+* Decks run 'tran 2n STOP 0 10n uic', steps of at most 10 ns (supplytone.sp keeps 2 ns: its pins carry
+* clock-rate ripple of several mV, whose average a window 10 ns late would misread). Before the phase generator's 0.2 us RC node
+* passed two inverters ahead of its Schmitt trigger, runs stopped there about once in 20 cycles at 5 ns
+* steps and a 2 ns limit was kept; with the inverters 10 ns steps run clean and read the same figures within
+* 0.003 fF (doc/design-notes.md)
 .options rshunt=1e12
 .include ../cells/peacap.spice
 
@@ -36,9 +38,11 @@ Cpad sns 0 2p
 Cop outp 0 2p
 Con outn 0 2p
 
-* Test pins through 10 kohm, following the supply ramp
-Etp tp0 0 vdd0 0 {tstp_on}
-Etn tn0 0 vdd0 0 {tstn_on}
+* Test pins through 10 kohm, following the supply ramp: TSTP high where tstp_on = 1, TSTN where tstn_on = 1;
+* at swap_s the two change places (5 ns edge); a deck that does not swap sets swap_s past its stop
+Vtsw tsw 0 PWL(0 0 {swap_s} 0 {swap_s + 5n} 1)
+Btp tp0 0 V = v(vdd0)*({tstp_on} + ({tstn_on} - {tstp_on})*v(tsw))
+Btn tn0 0 V = v(vdd0)*({tstn_on} + ({tstp_on} - {tstn_on})*v(tsw))
 Rtp tp0 tstp 10k
 Rtn tn0 tstn 10k
 XCtp tstp 0 cparasitic c=1p

@@ -8,7 +8,7 @@ Peacap linearity bench: nine static imbalances from -100 to +100 fF
 *   inl_pct_fs  largest deviation from the least-squares line, in % of the fitted full scale (slope x 100 fF)
 *   gain_mv_ff  the fitted slope, mV per fF (negative: +dC pulls AOP down)
 *   settle_uv   largest change of the S/H output over the last two cycles of a point
-.param rvcm=10k tstp_on=0 tstn_on=0
+.param rvcm=10k tstp_on=0 tstn_on=0 swap_s=1
 .include harness.inc
 
 * Sensor with a stepped imbalance
@@ -23,7 +23,7 @@ Vkk kk 0 PWL(0 0 96.5u 0 96.55u 0.125 144.5u 0.125 144.55u 0.25 192.5u 0.25 192.
 .control
 set noaskquit
 save vdd xdut.shp xdut.shn
-tran 2n 480.5u uic
+tran 2n 480.5u 0 10n uic
 if time[length(time)-1] < 480.49u
   echo "linearity bench: transient stopped early"
   quit 1

@@ -6,7 +6,7 @@ Peacap offset bench: untrimmed input-referred offset at dC = 0
 *   offset_ff  = -Vout/(4*Vexc/Cf), in fF (the minus: +dC pulls the output down)
 *   e_mv       output CM error (AOP+AON)/2 - VR at the last fall of P2A, mV (R4)
 *   settle_uv  change of the S/H output over the last two cycles
-.param rvcm=10k tstp_on=0 tstn_on=0
+.param rvcm=10k tstp_on=0 tstn_on=0 swap_s=1
 .include harness.inc
 C1 exp sns 5p
 C2 exn sns 5p
@@ -17,7 +17,7 @@ C2 exn sns 5p
 .control
 set noaskquit
 save vdd outp outn exp exn xdut.shp xdut.shn xdut.aop xdut.aon xdut.vr xdut.p2a i(vcf)
-tran 2n 96.5u uic
+tran 2n 96.5u 0 10n uic
 if time[length(time)-1] < 96.49u
   echo "offset bench: transient stopped early"
   quit 1

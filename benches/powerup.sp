@@ -6,14 +6,14 @@ Peacap power-up bench: the whole channel's own start from a bare supply ramp
 *   sh_cycles        first cycle from which the S/H output stays within 0.1 % of its last value
 *   cm_last_uv, sh_last_mv  the CM error and the S/H output in the last cycle
 .param dc=100f
-.param rvcm=10k tstp_on=0 tstn_on=0
+.param rvcm=10k tstp_on=0 tstn_on=0 swap_s=1
 .include harness.inc
 C1 exp sns {5p+dc}
 C2 exn sns {5p-dc}
 .control
 set noaskquit
 save vdd xdut.shp xdut.shn xdut.aop xdut.aon xdut.vr xdut.p2a
-tran 2n 124.5u uic
+tran 2n 124.5u 0 10n uic
 
 * Check that the run reached its end
 if time[length(time)-1] < 124.49u

@@ -1,39 +1,45 @@
 Peacap self-test bench: sensor open, TSTP then TSTN
-* Whole channel with the sensor's pins open: SNS carries only its 2 pF pad. Run 1: TSTP high (Ct+ follows
-* EXP), TSTN low; run 2: TSTN high, TSTP low; 46 cycles each from power-up. At the S/H output (SHP - SHN,
+* Whole channel with the sensor's pins open: SNS carries only its 2 pF pad. One run from power-up: TSTP
+* high (Ct+ follows EXP), TSTN low for 46 cycles; then the pins swap, TSTN high for 28 cycles (the S/H keeps
+* 2/3 of its error a cycle: 28 cycles leave about 15 uV of a 1.1 V step). At the S/H output (SHP - SHN,
 * held), per volt of excitation:
 *   gain = -(Vsh(TSTP) - Vsh(TSTN))/2/vexc, against the drawn ratio 2*Ct/Cf = 2/12
 *   (the minus: Ct+ acts as a positive imbalance, which pulls AOP down)
 *   gain_err_pct = 100*(gain/(2/12) - 1);  offset_sh_mv = (Vsh(TSTP) + Vsh(TSTN))/2
-.param rvcm=10k tstp_on=1 tstn_on=0
+.param rvcm=10k tstp_on=1 tstn_on=0 swap_s=96.5u
 .include harness.inc
 .control
 set noaskquit
 save vdd exp exn xdut.shp xdut.shn
 
-* Run TSTP high, then TSTN high (results kept as strings: each tran makes a new plot)
-foreach run 1 2
-  if $run = 2
-    alter etp gain = 0
-    alter etn gain = 1
+* Run once: TSTP high for 46 cycles, then TSTN high from the middle of P1 at 96.5 us for 28 more
+tran 2n 152.5u 0 10n uic
+if time[length(time)-1] < 152.49u
+  echo "selftest bench: transient stopped early"
+  quit 1
+end
+let shdv = v(xdut.shp) - v(xdut.shn)
+
+* Read each half at the end of its last cycle, TSTP at 96.4 us and TSTN at 152.4 us (kept as strings)
+foreach rd 1 2
+  let tr = 96.4u
+  if $rd = 2
+    let tr = 152.4u
   end
-  tran 2n 96.5u uic
-  if time[length(time)-1] < 96.49u
-    echo "selftest bench: run $run stopped early"
-    quit 1
-  end
-  let shdv = v(xdut.shp) - v(xdut.shn)
-  meas tran shd find shdv at=96.4u
-  meas tran shd2 find shdv at=92.4u
-  meas tran exp2 find v(exp) at=95.9u
-  meas tran exp1 find v(exp) at=94.9u
-  meas tran exn2 find v(exn) at=95.9u
-  meas tran exn1 find v(exn) at=94.9u
+  let tb = tr - 4u
+  let t2 = tr - 0.5u
+  let t1 = tr - 1.5u
+  meas tran shd find shdv at=$&tr
+  meas tran shd2 find shdv at=$&tb
+  meas tran exp2 find v(exp) at=$&t2
+  meas tran exp1 find v(exp) at=$&t1
+  meas tran exn2 find v(exn) at=$&t2
+  meas tran exn1 find v(exn) at=$&t1
   let vexc_r = (exp2 - exp1 + exn1 - exn2)/2
   let settle_r = 1e6*abs(shd - shd2)
-  set sh_{$run} = "$&shd"
-  set vexc_{$run} = "$&vexc_r"
-  set settle_{$run} = "$&settle_r"
+  set sh_{$rd} = "$&shd"
+  set vexc_{$rd} = "$&vexc_r"
+  set settle_{$rd} = "$&settle_r"
 end
 
 * Reduce to the figures

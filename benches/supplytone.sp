@@ -6,7 +6,7 @@ Peacap supply-tone bench: 1 mV of supply ripple near the clock frequency
 * ((o(0) - o(180))/2, (o(90) - o(270))/2). Offsets are input-referred with 4*Vexc/Cf, Cf at the corner;
 * Vexc is taken as the supply at the end of the run (the plate drivers swing rail to rail).
 *   tone_ff       amplitude of the 100 Hz tone, fF peak, for 1 mV peak of ripple
-.param rvcm=10k tstp_on=0 tstn_on=0
+.param rvcm=10k tstp_on=0 tstn_on=0 swap_s=1
 .include harness.inc
 .include cfprobe.inc
 C1 exp sns 5p

@@ -394,7 +394,7 @@ def sh_deck(vdd, netlist_cfprobe):
               "Xbuf vdd 0 shp shn ibuf bp bn buffer", "Xlpf 0 bp bn outp outn lpf",
               "Cop outp 0 2p", "Con outn 0 2p", netlist_cfprobe]
     control = [".control", "set noaskquit", "save vdd aop aon shp shn outp outn i(vcf)",
-               f"tran 2n {SH_STOP_S:.6g} uic",
+               f"tran 2n {SH_STOP_S:.6g} 0 10n uic",
                f"let reached = time[length(time)-1]", "print reached",
                "meas tran icf avg i(vcf) from=0.2u to=0.9u", "let cf_probe_f = -icf*1e-6", "print cf_probe_f",
                "let ind = v(aop) - v(aon)", "let shd = v(shp) - v(shn)", "let outd = v(outp) - v(outn)"]
@@ -426,11 +426,11 @@ def comparison_deck(harness, peacap_cell, cfprobe):
     if not re.search(r"(?m)^\.include \.\./cells/peacap\.spice\s*$", harness):
         raise ModelError("benches/harness.inc does not include ../cells/peacap.spice as expected")
     body = re.sub(r"(?m)^\.include \.\./cells/peacap\.spice\s*$", lambda _: peacap_cell, harness)
-    lines = [".param rvcm=10k tstp_on=0 tstn_on=0", body, "C1 exp sns 4.9p", "C2 exn sns 4.9p", "Cd ed sns 0.2p",
+    lines = [".param rvcm=10k tstp_on=0 tstn_on=0 swap_s=1", body, "C1 exp sns 4.9p", "C2 exn sns 4.9p", "Cd ed sns 0.2p",
              "Bed ed 0 V = v(kk)*v(exp) + (1 - v(kk))*v(exn)",
              f"Vkk kk 0 PWL(0 1 {STEP_S:.6g} 1 {STEP_S + 50e-9:.6g} 0)", cfprobe]
     control = [".control", "set noaskquit", "save vdd outp outn exp exn xdut.shp xdut.shn xdut.aop xdut.aon i(vcf)",
-               f"tran 2n {STOP_S:.6g} uic", "let reached = time[length(time)-1]", "print reached",
+               f"tran 2n {STOP_S:.6g} 0 10n uic", "let reached = time[length(time)-1]", "print reached",
                "let outdv = v(outp) - v(outn)", "let shdv = v(xdut.shp) - v(xdut.shn)"]
     for j, t in enumerate(READS_S, 1):
         control += [f"meas tran tr_out_{j} avg outdv from={t - 2e-6:.6g} to={t:.6g}",

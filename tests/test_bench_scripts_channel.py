@@ -20,6 +20,7 @@ class Run:
     settle_uv: float = 10.0  # SHP - SHN at 92.4 us less at 96.4 us, uV
     vexc: float = 3.3        # mean of the EXP and EXN steps from P1 to P2, V
     cm_uv: float = 0.0       # (AOP + AON)/2 - VR at P2A's last fall, uV
+    t_read: float = 96.4e-6  # when the bench reads this run (the end of its last cycle), s
 
 
 def per_run(runs, field):
@@ -34,22 +35,24 @@ def cf_probe(cf_pf):
 
 def readout_circuit(decoder, runs, cf_pf=1.44, absent=(), p2a_on="1", extra=""):
     """The nodes that the channel-level benches save, as ideal sources. decoder sets the flag nodes r1, r2,
-    r3 from what the bench alters between runs. SNS and the CM control VCTL step between P1 and P2. OUTP
-    carries a 3 mV ripple at the clock frequency, which the average over one period removes; SHP - SHN
-    moves linearly by settle_uv from 92.4 to 96.4 us; AOP and AON move at 1 mV/us, so only P2A's last fall
-    reads cm_uv. A node in absent is left out; P2A pulses where the expression p2a_on is 1 and stays low
+    r3 from what the bench alters between runs or from the time. SNS and the CM control VCTL step between P1
+    and P2. OUTP carries a 0.3 mV ripple at the clock frequency, which the average over one period removes
+    (half a period would leave 0.1 mV, 0.01 fF; the channel's own ripple at the pins is under 10 uV, and
+    with steps of up to 10 ns a window can end 10 ns late, which reads 3 mV of ripple 0.002 fF off); SHP - SHN
+    moves linearly by settle_uv over the 4 us before the run's t_read; AOP and AON move at 1 mV/us, so only
+    P2A's last fall before t_read reads cm_uv. A node in absent is left out; P2A pulses where the expression p2a_on is 1 and stays low
     where it is 0."""
     lines = {
-        "outp": f"1.2 + {per_run(runs, 'outd')}/2 + 3m*sin(2*pi*500k*(time - 4u))",
+        "outp": f"1.2 + {per_run(runs, 'outd')}/2 + 0.3m*sin(2*pi*500k*(time - 4u))",
         "outn": f"1.2 - {per_run(runs, 'outd')}/2",
         "exp": f"1.65 + ({per_run(runs, 'vexc')} + 0.05)/2*v(sq)",
         "exn": f"1.65 - ({per_run(runs, 'vexc')} - 0.05)/2*v(sq)",
         "sns": "1.2 - 0.05*v(sq)",
-        "shp": f"1.2 + ({per_run(runs, 'shd')} + 1e-6*{per_run(runs, 'settle_uv')}*(96.4u - time)/4u)/2",
-        "shn": f"1.2 - ({per_run(runs, 'shd')} + 1e-6*{per_run(runs, 'settle_uv')}*(96.4u - time)/4u)/2",
+        "shp": f"1.2 + ({per_run(runs, 'shd')} + 1e-6*{per_run(runs, 'settle_uv')}*({per_run(runs, 't_read')} - time)/4u)/2",
+        "shn": f"1.2 - ({per_run(runs, 'shd')} + 1e-6*{per_run(runs, 'settle_uv')}*({per_run(runs, 't_read')} - time)/4u)/2",
         "vr": "1.19",
-        "aop": f"1.44 + 1e-6*{per_run(runs, 'cm_uv')} + 1e3*(time - {P2A_FALL!r})",
-        "aon": f"0.94 + 1e-6*{per_run(runs, 'cm_uv')} + 1e3*(time - {P2A_FALL!r})",
+        "aop": f"1.44 + 1e-6*{per_run(runs, 'cm_uv')} + 1e3*(time - {P2A_FALL!r} - {per_run(runs, 't_read')} + 96.4e-6)",
+        "aon": f"0.94 + 1e-6*{per_run(runs, 'cm_uv')} + 1e3*(time - {P2A_FALL!r} - {per_run(runs, 't_read')} + 96.4e-6)",
         "vctl": "1.5 + 0.1*v(sq)",
         "xcm_vb": "0.8",
     }
@@ -84,31 +87,26 @@ Xdut r1 r2 r3 sq syn
 {extra}"""
 
 
-# ---- channel bench: +100 fF, -100 fF, then +100 fF from an ideal supply
+# ---- channel bench: +100 fF then -100 fF in one run, then +100 fF from an ideal supply
 
-CHANNEL_RUNS = """* The sensor, the package's R and L as the deck names them: the currents of a 10 mV/us ramp
-* through C1 and C2 give the sign of dC, the current through Rpkg tells the ideal supply (Rpkg = 1 mohm)
-* from the package's
-Vramp rmp 0 PWL(0 0 100u 1)
-C1 rmp s1 5.1p
-Vs1 s1 0 0
-C2 rmp s2 4.9p
-Vs2 s2 0 0
+CHANNEL_RUNS = """* The package's R and L as the deck names them: the current through Rpkg tells the ideal supply of run 2
+* (Rpkg = 1 mohm) from the package's; in run 1, -dC follows +dC at 96.5 us
 Vpk pk 0 1
 Rpkg pk pks 0.5
 Vpks pks 0 0
 Lpkg pk lk 2n
 Rlk lk 0 1k
-Bd d 0 V = 50*(i(vs1) - i(vs2))/(i(vs1) + i(vs2) + 1e-20)
+Vd d 0 PWL(0 1 96.5u 1 96.55u 0)
 Bq q 0 V = abs(i(vpks)) > 100 ? 1 : 0
-Br1 r1 0 V = (1 + v(d))/2*(1 - v(q))
-Br2 r2 0 V = (1 - v(d))/2
-Br3 r3 0 V = (1 + v(d))/2*v(q)"""
+Br1 r1 0 V = v(d)*(1 - v(q))
+Br2 r2 0 V = (1 - v(d))*(1 - v(q))
+Br3 r3 0 V = v(q)"""
 
-# Gain 9 mV/fF, offset +2 fF (-18 mV), vexc 3.3 V with the package and 2 % more with the ideal supply; run 3
-# reads 4.5 mV above run 1 scaled by its vexc (dsupply +0.5 fF); the S/H output is half the pins' swing
+# Reads 1 (+dC) and 2 (-dC, at 152.4 us) of run 1, read 3 (+dC) of run 2. Gain 9 mV/fF, offset +2 fF
+# (-18 mV), vexc 3.3 V with the package and 2 % more with the ideal supply; read 3 is 4.5 mV above read 1
+# scaled by its vexc (dsupply +0.5 fF); the S/H output is half the pins' swing
 CHANNEL = [Run(outd=-0.018 - 0.9, shd=-0.45, settle_uv=20, vexc=3.3, cm_uv=-300),
-           Run(outd=-0.018 + 0.9, shd=0.44, settle_uv=35, vexc=3.3, cm_uv=700),
+           Run(outd=-0.018 + 0.9, shd=0.44, settle_uv=35, vexc=3.3, cm_uv=700, t_read=152.4e-6),
            Run(outd=(-0.018 - 0.9)*1.02 + 4.5e-3, shd=-0.46, settle_uv=12, vexc=3.3*1.02, cm_uv=5000)]
 
 
@@ -191,10 +189,14 @@ def test_channel_without_the_shn_node_gives_no_full_scale(tmp_path):
     assert printed(log, "fs_pct") is None
 
 
-def test_channel_stopping_early_in_run_2_fails(tmp_path):
-    code, log = channel(tmp_path, CHANNEL, extra=stop_at(30e-6, "v(r2) > 0.5"))
+@pytest.mark.parametrize("seconds, condition, which", [
+    (30e-6, "v(r3) > 0.5", "run 2"),      # the ideal-supply run
+    (120e-6, "v(q) < 0.5", "run 1"),      # run 1 after the step to -dC
+])
+def test_channel_stopping_early_fails(tmp_path, seconds, condition, which):
+    code, log = channel(tmp_path, CHANNEL, extra=stop_at(seconds, condition))
     assert code != 0
-    assert "run 2 stopped early" in log
+    assert f"{which} stopped early" in log
     assert printed(log, "fs_pct") is None
 
 
@@ -205,10 +207,9 @@ def test_channel_withholds_cm_error_when_a_run_has_no_p2a_fall(tmp_path):
 
 # ---- self-test bench: TSTP high, then TSTN high; gain at the S/H output against 2/12
 
-SELFTEST_RUNS = """* The test pins' sources as the deck names them: their outputs are the run flags
-Vdd0 vdd0 0 1
-Etp r1 0 vdd0 0 1
-Etn r2 0 vdd0 0 0
+SELFTEST_RUNS = """* One run: TSTP high up to 96.5 us (flag r1), TSTN high after (r2)
+Vr1 r1 0 PWL(0 1 96.5u 1 96.55u 0)
+Vr2 r2 0 PWL(0 0 96.5u 0 96.55u 1)
 Vr3 r3 0 0"""
 
 
@@ -217,7 +218,7 @@ def selftest_runs(gain_err_pct, offset_mv=5.0, settle=(20, 45)):
     run 1, 3.32 V in run 2), around the given offset; Ct+ (run 1) pulls the output down."""
     half = 3.3 * (2 / 12) * (1 + gain_err_pct / 100)
     return [Run(shd=1e-3 * offset_mv - half, vexc=3.28, settle_uv=settle[0]),
-            Run(shd=1e-3 * offset_mv + half, vexc=3.32, settle_uv=settle[1])]
+            Run(shd=1e-3 * offset_mv + half, vexc=3.32, settle_uv=settle[1], t_read=152.4e-6)]
 
 
 def selftest(tmp_path, runs, **options):
@@ -236,8 +237,8 @@ def test_selftest_reads_a_known_gain_error(tmp_path):
 
 @pytest.mark.parametrize("runs, expected", [
     # Twice the difference: +101 %; TSTP and TSTN swapped: -200.5 %
-    ([Run(shd=5e-3 - 2 * 0.553), Run(shd=5e-3 + 2 * 0.553)], 100 * (2 * 0.553 / 3.3 * 6 - 1)),
-    ([Run(shd=5e-3 + 0.553), Run(shd=5e-3 - 0.553)], 100 * (-0.553 / 3.3 * 6 - 1)),
+    ([Run(shd=5e-3 - 2 * 0.553), Run(shd=5e-3 + 2 * 0.553, t_read=152.4e-6)], 100 * (2 * 0.553 / 3.3 * 6 - 1)),
+    ([Run(shd=5e-3 + 0.553), Run(shd=5e-3 - 0.553, t_read=152.4e-6)], 100 * (-0.553 / 3.3 * 6 - 1)),
 ])
 def test_selftest_twice_or_reversed_reads_so(tmp_path, runs, expected):
     code, log = selftest(tmp_path, runs)
@@ -256,10 +257,17 @@ def test_selftest_without_the_shp_node_gives_no_gain(tmp_path):
     assert printed(log, "gain_err_pct") is None
 
 
-def test_selftest_stopping_early_fails(tmp_path):
-    code, log = selftest(tmp_path, selftest_runs(0.6), extra=stop_at(30e-6))
+@pytest.mark.parametrize("seconds", [30e-6, 120e-6])   # before and after the swap
+def test_selftest_stopping_early_fails(tmp_path, seconds):
+    code, log = selftest(tmp_path, selftest_runs(0.6), extra=stop_at(seconds))
     assert code != 0
-    assert "run 1 stopped early" in log
+    assert "transient stopped early" in log
+    assert printed(log, "gain_err_pct") is None
+
+
+def test_selftest_withholds_gain_when_the_tstn_half_moves(tmp_path):
+    code, log = selftest(tmp_path, selftest_runs(0.6, settle=(40, 140)))
+    assert printed(log, "settle_uv") == pytest.approx(140, abs=0.05)
     assert printed(log, "gain_err_pct") is None
 
 
