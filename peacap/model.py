@@ -345,10 +345,19 @@ def tian_1k(tag):
             f"let gn_{tag} = abs({{$pv}}.gs*(1 + t)/t)", "set tp = $curplot", f"print t_{tag} gn_{tag}"]
 
 
-def gain_deck(circuit):
+def gain_fractions():
+    """The held-P2 levels as shares of full scale, by index: -1 to +1 in GAIN_LEVELS steps."""
+    return {i: -1 + 2 * i / (GAIN_LEVELS - 1) for i in range(GAIN_LEVELS)}
+
+
+def gain_deck(circuit, fractions=None, nodeset=""):
     """Held P2 (the loop bench's circuit), AOP moved from VR - FS to VR + FS in GAIN_LEVELS steps by Vfs:
     at each level the loop gain T = A*beta and the noise gain 1/beta at 1 kHz; at mid swing also the
-    charge gain from an AC source in series with the 5 pF plate C1 (the effective feedback capacitance)."""
+    charge gain from an AC source in series with the 5 pF plate C1 (the effective feedback capacitance).
+    fractions ({index: share of FS}) picks the levels, all of gain_fractions() by default; nodeset (.nodeset
+    lines) is the operating points' starting guess. Each level starts with no vectors left from the one
+    before, so a level whose analyses fail prints none of its values, and writes its operating point's node
+    voltages to gain_op_INDEX.txt."""
     if not re.search(r"(?im)^c1\s+exp\s+sns\s+5p\s*$", circuit):
         raise ModelError("the loop circuit has no sensor plate 'C1 exp sns 5p'")
     if not re.search(r"(?im)^vfs\s+afs\s+sns\s", circuit):
@@ -358,16 +367,62 @@ def gain_deck(circuit):
     lines += noise.hold_lines(2)
     lines += ["alter vcfl acmag = 1", "ac lin 1 1meg 1meg", "let cf_ac_f = abs(i(vcfl))/(2*pi*1e6)",
               "alter vcfl acmag = 0", "print cf_ac_f", "let fs_v = 2*$vh*100e-15/cf_ac_f", 'set fs_s = "$&fs_v"']
-    for i in range(GAIN_LEVELS):
-        fraction = -1 + 2 * i / (GAIN_LEVELS - 1)
-        lines += [f"let vfsx = {fraction:.6g}*($fs_s)", 'set vfss = "$&vfsx"', "alter vfs dc = $vfss", "op",
+    for i, fraction in sorted((fractions or gain_fractions()).items()):
+        lines += ["destroy all", f"let vfsx = {fraction:.6g}*($fs_s)", 'set vfss = "$&vfsx"',
+                  "alter vfs dc = $vfss", "op", f"print all > gain_op_{i}.txt",
                   f"let lvl_{i} = v(aop) - v(vr)", f"print lvl_{i}"] + tian_1k(i)
         if i == GAIN_LEVELS // 2:
             lines += ["alter vexq acmag = 1", "ac lin 1 1k 1k", "alter vexq acmag = 0",
                       "let cf_eff_f = 2*5e-12*abs({$tp}.t/(1 + {$tp}.t))/abs(v(aop) - v(aon))",
                       "let cf_side_f = 5e-12*abs({$tp}.t/(1 + {$tp}.t))/abs(v(aop))", "print cf_eff_f cf_side_f"]
     lines += [".endc"]
-    return circuit + "\n" + "\n".join(lines)
+    return circuit + "\n" + nodeset + "\n".join(lines)
+
+
+def failed_levels(log):
+    """The held-P2 levels of a gain run that printed not all of lvl_i, t_i and gn_i as numbers."""
+    return [i for i in range(GAIN_LEVELS)
+            if any(not re.search(rf"(?m)^\s*{name}_{i}\s*=\s*{_NUMBER}\s*$", log) for name in ("lvl", "t", "gn"))]
+
+
+def nodeset_lines(path):
+    """.nodeset lines from an operating point's 'print all' file: every node voltage (no branch currents)."""
+    if not path.is_file():
+        raise ModelError(f"the gain run wrote no operating point {path.name} to start a failed level from")
+    lines = []
+    for row in path.read_text().splitlines():
+        match = re.fullmatch(rf"\s*([A-Za-z_][\w.]*)\s*=\s*({_NUMBER})\s*", row)
+        if match:
+            lines.append(f".nodeset v({match.group(1)})={match.group(2)}")
+    if not lines:
+        raise ModelError(f"{path.name} holds no node voltages")
+    return "\n".join(lines) + "\n"
+
+
+def gain_retry(folder, header, netlist, loop_circuit):
+    """After a failed gain run: each level that printed no values is solved again in a run of its own, with
+    the node voltages of the nearest level that did converge (nearer the middle on a tie) as the starting
+    guess (.nodeset, which ngspice releases once the operating point converges). The first run's values
+    with the retried ones after them; None where nothing can be retried (no log, the run failed before
+    its levels, or every level failed). A retry that fails raises ModelError."""
+    path = folder / "gain.log"
+    if not path.is_file():
+        return None
+    first = path.read_text()
+    failed = failed_levels(first)
+    if not re.search(rf"(?m)^\s*cf_ac_f\s*=\s*{_NUMBER}\s*$", first) or not failed or len(failed) == GAIN_LEVELS:
+        return None
+    done = [i for i in range(GAIN_LEVELS) if i not in failed]
+    middle = GAIN_LEVELS // 2
+    logs = [first]
+    for i in failed:
+        start = min(done, key=lambda j: (abs(j - i), abs(j - middle)))
+        print(f"block simulation gain: level {i} failed; solved again from level {start}'s operating point",
+              flush=True)
+        deck = gain_deck(loop_circuit, {i: gain_fractions()[i]}, nodeset_lines(folder / f"gain_op_{start}.txt"))
+        logs.append(run_ngspice(folder, f"gain_retry_{i}", "* Peacap model: open-loop gain, held P2, level "
+                                f"{i} from level {start}'s operating point\n" + header + netlist + deck + "\n.end\n"))
+    return "\n".join(logs)
 
 
 PHASE_LOADS = noise.PHASE_LOADS
@@ -476,7 +531,7 @@ def simulate(folder, header, netlist, vdd, temp_c, root=Path(".")):
         "lead": title + "P1E lead from the phase generator\n" + header + netlist + noise.lead_deck_body()
                 + "\n.end\n",
     }
-    logs, errors = {}, []
+    logs, errors = {}, {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=MAX_PARALLEL) as pool:
         futures = {pool.submit(run_ngspice, folder, name, text): name for name, text in decks.items()}
         for future in concurrent.futures.as_completed(futures):
@@ -485,10 +540,15 @@ def simulate(folder, header, netlist, vdd, temp_c, root=Path(".")):
                 logs[name] = future.result()
                 print(f"block simulation {name}: done", flush=True)
             except ModelError as error:
-                errors.append(str(error))
+                errors[name] = str(error)
                 print(f"block simulation {name}: failed", flush=True)
+    if "gain" in errors:
+        retried = gain_retry(folder, header, netlist, loop_circuit)
+        if retried is not None:
+            logs["gain"] = retried
+            del errors["gain"]
     if errors:
-        raise ModelError("; ".join(errors))
+        raise ModelError("; ".join(errors.values()))
     return logs
 
 

@@ -268,3 +268,93 @@ def test_a_missing_printed_value_fails_by_name():
     logs["gain"] = logs["gain"].replace("t_8 = 640.0\n", "")
     with pytest.raises(model.ModelError, match="gain: ngspice printed no value for t_8"):
         model.reduce_logs(logs, 3.3, 27, SH_NETLIST, 212e-9)
+
+
+# ---- a gain run with failed levels
+
+def test_gain_deck_picks_levels_starts_each_clean_and_keeps_its_operating_point():
+    deck = model.gain_deck("C1 exp sns 5p\nVfs afs sns DC 0\n", {7: 0.75, 2: -0.5}, ".nodeset v(aop)=1.5\n")
+    lines = deck.splitlines()
+    fractions = [float(line.split("*")[0].split("=")[1]) for line in lines if line.startswith("let vfsx")]
+    assert fractions == [-0.5, 0.75]                        # in index order
+    for k, line in enumerate(lines):
+        if line.startswith("let vfsx"):
+            assert lines[k - 1] == "destroy all"
+    assert "print all > gain_op_2.txt" in lines and "print all > gain_op_7.txt" in lines
+    assert "print lvl_2" in deck and "print lvl_7" in deck and "print lvl_4" not in deck
+    assert deck.index(".nodeset v(aop)=1.5") < deck.index(".control")
+
+
+def gain_log(missing=(), garbled=()):
+    """A gain run's printed values at tt, without the names in missing and with 'nan' for those in garbled."""
+    rows = [row for row in typed_logs()["gain"].splitlines() if row.split(" = ")[0] not in missing]
+    return "\n".join(f"{row.split(' = ')[0]} = nan" if row.split(" = ")[0] in garbled else row for row in rows) + "\n"
+
+
+@pytest.mark.parametrize("missing, garbled, expected", [
+    ((), (), []),
+    (("t_7",), (), [7]),
+    (("gn_1", "lvl_7"), (), [1, 7]),
+    ((), ("gn_2",), [2]),
+])
+def test_failed_levels_are_those_with_a_missing_or_garbled_value(missing, garbled, expected):
+    assert model.failed_levels(gain_log(missing, garbled)) == expected
+
+
+OP_6 = "aop = 1.3887\naon = 1.0106\nxbias.vn = 0.8231\nvdd#branch = -3.1e-4\n"
+OP_8 = "aop = 1.5702\naon = 0.8291\nxbias.vn = 0.8230\nvdd#branch = -3.1e-4\n"
+
+
+def test_a_failed_level_is_solved_again_from_its_nearest_neighbours_operating_point(monkeypatch, tmp_path):
+    # Levels 7 and 1 failed: 7 starts from 6 (nearer the middle than 8), 1 from 0 and 2 alike, so from 2
+    (tmp_path / "gain.log").write_text("Error: op failed\n" + gain_log(missing=("lvl_7", "t_7", "gn_7", "t_1")))
+    (tmp_path / "gain_op_6.txt").write_text(OP_6)
+    (tmp_path / "gain_op_8.txt").write_text(OP_8)
+    (tmp_path / "gain_op_2.txt").write_text(OP_8.replace("1.5702", "1.1110"))
+    (tmp_path / "gain_op_0.txt").write_text(OP_8.replace("1.5702", "0.7480"))
+    decks = {}
+
+    def fake_run(folder, name, text):
+        decks[name] = text
+        i = name.rsplit("_", 1)[1]
+        return f"lvl_{i} = 0.3301\nt_{i} = 877.7\ngn_{i} = 8.6077\n"
+
+    monkeypatch.setattr(model, "run_ngspice", fake_run)
+    log = model.gain_retry(tmp_path, "* header\n", "* netlist\n", "C1 exp sns 5p\nVfs afs sns DC 0\n")
+    assert sorted(decks) == ["gain_retry_1", "gain_retry_7"]
+    seven = decks["gain_retry_7"]
+    assert ".nodeset v(aop)=1.3887" in seven and ".nodeset v(xbias.vn)=0.8231" in seven
+    assert "#branch" not in seven
+    assert [line for line in seven.splitlines() if line.startswith("let vfsx")] == ["let vfsx = 0.75*($fs_s)"]
+    assert ".nodeset v(aop)=1.1110" in decks["gain_retry_1"]
+    values = model.parse_values(log, ["t_1", "lvl_7", "t_7", "t_6"], "gain")
+    assert values == {"t_1": 877.7, "lvl_7": 0.3301, "t_7": 877.7, "t_6": 640.0}
+
+
+@pytest.mark.parametrize("first", [
+    "Error: op failed\n",                                                  # every level failed
+    gain_log(missing=("cf_ac_f", "t_4")),                                  # the first operating point failed
+    None,                                                                  # no log at all (ngspice timed out)
+])
+def test_a_gain_run_that_cannot_be_retried_is_not(monkeypatch, tmp_path, first):
+    if first is not None:
+        (tmp_path / "gain.log").write_text(first)
+    monkeypatch.setattr(model, "run_ngspice", lambda *args: pytest.fail("no retry expected"))
+    assert model.gain_retry(tmp_path, "", "", "C1 exp sns 5p\nVfs afs sns DC 0\n") is None
+
+
+def test_a_retry_that_fails_or_has_no_start_fails_the_bench(monkeypatch, tmp_path):
+    (tmp_path / "gain.log").write_text(gain_log(missing=("t_7",)))
+
+    def failing_run(folder, name, text):
+        raise model.ModelError(f"ngspice failed on {name} (exit 0)")
+
+    monkeypatch.setattr(model, "run_ngspice", failing_run)
+    with pytest.raises(model.ModelError, match="gain_op_6"):
+        model.gain_retry(tmp_path, "", "", "C1 exp sns 5p\nVfs afs sns DC 0\n")
+    (tmp_path / "gain_op_6.txt").write_text("nothing here\n")
+    with pytest.raises(model.ModelError, match="no node voltages"):
+        model.gain_retry(tmp_path, "", "", "C1 exp sns 5p\nVfs afs sns DC 0\n")
+    (tmp_path / "gain_op_6.txt").write_text(OP_6)
+    with pytest.raises(model.ModelError, match="gain_retry_7"):
+        model.gain_retry(tmp_path, "", "", "C1 exp sns 5p\nVfs afs sns DC 0\n")

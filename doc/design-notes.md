@@ -302,3 +302,23 @@ from schematic simulations with `signoff sim` in working folders outside the rep
   channel decks at slow with `tran 5n` took 78 and 83 thousand points in their first run against 109 and
   104 thousand at 2 ns (2026-12-23, signoff sim, stopped after the first run, not kept): the step control
   already takes about 800 steps a cycle at the edges. Not adopted: the 2 ns limit stays (see the Schmitt-trigger note above).
+
+- **The CI of c6d41d6 did not finish within CI's 7200 s** (2026-12-24). There the spec group took 4953 s
+  (4546 s here for 9d27927) and the planted faults did not end in the time left. Cause: every
+  whole-channel transient runs from power-up at steps of at most 2 ns, and the channel bench (three runs of
+  48 cycles) and the self-test bench (two) came last in the spec group and first in the faults. Fix (402211c):
+  steps of up to 10 ns (`tran 2n STOP 0 10n uic`); the self-test bench swaps TSTP and TSTN at 96.5 us in one
+  run (28 cycles after the swap); the channel bench steps from +100 to -100 fF at 96.5 us in one run and
+  keeps the ideal-supply run. On offset sample 1 (tt, by hand) 10 ns steps read 0.70670 fF against 0.70766 fF
+  at 2 ns (65624 points against 100518), but in the sign-off run a step costs more Newton iterations, so a
+  run gains less than its points: offset samples 8.1-8.5 min and linearity 37-42 min (about 8 and 40-45
+  before), self-test 14-15 min (20-21). The CI of 402211c: see README (sign-off runs' duration).
+- **The CM loop rings, which sets the benches' 46 cycles** (analysis, 2026-12-24; not changed). The
+  Castello refresh corrects about 0.7 of its error a cycle (memory m = 0.3) and the servo moves VB by
+  g = 2 Cx/Ci = 0.5 of the CM error a cycle. The CM error then follows z^2 - (1 + m) z + m + (1 - m) g = 0,
+  z^2 - 1.3 z + 0.65: roots 0.81 at +-36 deg, a ring of 10 cycles that decays 0.81 a cycle, as make
+  powerup's deck shows at tt (-305, +98, -33, +9.4, -4.6 mV at cycles 1, 6, 10, 15, 20; within 0.1 mV of
+  its final value from cycle 35). No servo gain above (1 - m)/4 = 0.175 is free of the ring; at 0.175
+  (Ci = 5.7 pF) both roots sit at 0.65, and Ci = 4 pF (g = 0.25) gives 0.69 a cycle: about 22 cycles to
+  0.1 mV from power-up in place of 35, which would let every bench read about 16 cycles earlier. That
+  is a change of the drawn core (Ci's plate and the capacitor rows), left for the CI-time work.
