@@ -48,7 +48,7 @@ given with each figure. Where a finding is still open, its row in ``signoff/pend
      - serious
      - AON dummy load equal to Cf's series load; loop bench covers both phases, sensor attached and open
      - loop bench pm_cm_p1, pm_cm_p2; channel bench cm_err_uv (< 50 uV asked)
-     - open: pm_cm_p1 and pm_cm_p2 met at every corner and crossing in both sensor states; cm_err_uv at P2A is -504 / -990 / -949 uV at slow / tt / fast on the schematic and +3793 / +4540 / +5802 uV on the extracted core with Cx 166 fF (channel bench, CI of 5700da7, 2026-12-23), -910 / -1302 / -1687 uV with Cx 500 fF (CI of 9d27927, 2026-12-24), against < 50 uV (pending review_r5)
+     - open: pm_cm_p1 and pm_cm_p2 met at every corner and crossing in both sensor states; cm_err_uv at P2A is -504 / -990 / -949 uV at slow / tt / fast on the schematic and +3793 / +4540 / +5802 uV on the extracted core with Cx 166 fF (channel bench, CI of 5700da7, 2026-12-23), -910 / -1302 / -1687 uV with Cx 500 fF (CI of 9d27927, 2026-12-24) and -920 / -1321 / -1706 uV (CI of 402211c), against < 50 uV (pending review_r5)
    * - R6
      - the VCM pin supplied S2's signal charge through its resistance
      - serious
@@ -194,3 +194,10 @@ The core drawn by ``layout/core.py``, extracted by Magic (capacitance only) with
   98.86 / 98.81 / 98.73 %, selftest_gain 0.68-0.83 %, nonlinearity 0.0049-0.0057 % FS, thd -93.0 / -91.0 /
   -82.2 dBc and model_agreement +0.25 / +0.09 / -0.01 % at slow / tt / fast; supply 346.1 uA; noise
   9.97 aF (estimate); the planted faults as the README gives them.
+- **CI of 402211c** (clean clone, 2026-12-24; steps of up to 10 ns, self-test and channel benches in one run
+  each): every row of both configurations met, SIGNOFF OPEN for peacap (the cascode-bias fault crashed at
+  slow and stood on the pending list); offset 20 samples 0.056 to 0.739 fF; offset_ff (mismatch off, now
+  with -dC read 28 cycles after the step) 0.495 / 0.457 / 0.444 fF, fs_pct 98.80 / 98.79 / 98.71 %,
+  selftest_gain 0.68 / 0.75 / 0.83 %, nonlinearity 0.0040-0.0063 % FS, cm_err_uv -920 / -1321 / -1706,
+  thd -93.0 / -91.0 / -82.2 dBc and model_agreement +0.25 / +0.09 / -0.01 % at slow / tt / fast; sign-off
+  runs 5051 s.

@@ -568,7 +568,7 @@ def curves(build, corners, plots_dir, datasheet, skip):
         f"scale. Source: {caption}."))
 
     # Outputs over the last two periods
-    caption = (f"channel bench, first run (+100 fF), at {listed}, {build.run_name}; "
+    caption = (f"channel bench, +100 fF before its step to -100 fF, at {listed}, {build.run_name}; "
                f"{run_sources(build, 'channel', corners)}")
     sections.append((
         "Outputs over the last two clock periods", "channel_period", lambda: period_data(build, corners),

@@ -193,7 +193,7 @@ of this file and the PNGs in doc/plots/. The run is named by its commit (git's H
 changes" when the tree differs from it, or `--commit`) and by the time report.json was written (or
 `--date`). Each plot's data is checked against the bench's own printed figures (the nine points against
 inl_pct_fs and gain_mv_ff, the noise parts against in_noise_af, the loop-gain files against each
-crossover and phase margin, the waveform file against the first run's outd), and a missing or garbled file
+crossover and phase margin, the waveform file against the channel bench's first outd, at +100 fF), and a missing or garbled file
 stops the generator before it writes anything. A plot whose data file the run did not write can be left out
 with `--skip PLOT` (linearity, channel_period, noise or loop); the datasheet then says so in place of the
 plot, and the plot's old PNG is removed. A run takes a few seconds. To point it at another build folder:

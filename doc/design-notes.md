@@ -312,7 +312,9 @@ from schematic simulations with `signoff sim` in working folders outside the rep
   keeps the ideal-supply run. On offset sample 1 (tt, by hand) 10 ns steps read 0.70670 fF against 0.70766 fF
   at 2 ns (65624 points against 100518), but in the sign-off run a step costs more Newton iterations, so a
   run gains less than its points: offset samples 8.1-8.5 min and linearity 37-42 min (about 8 and 40-45
-  before), self-test 14-15 min (20-21). The CI of 402211c: see README (sign-off runs' duration).
+  before), self-test 14-15 min (20-21). The CI of 402211c ran in 84 min (5051 s: spec group 3623 s, faults
+  1414 s) and ended SIGNOFF OPEN, every row met at figures within 0.002 % FS (linearity), 0.001 fF (offset)
+  and 0.07 % (function) of the CI of 9d27927.
 - **The CM loop rings, which sets the benches' 46 cycles** (analysis, 2026-12-24; not changed). The
   Castello refresh corrects about 0.7 of its error a cycle (memory m = 0.3) and the servo moves VB by
   g = 2 Cx/Ci = 0.5 of the CM error a cycle. The CM error then follows z^2 - (1 + m) z + m + (1 - m) g = 0,
@@ -322,3 +324,15 @@ from schematic simulations with `signoff sim` in working folders outside the rep
   (Ci = 5.7 pF) both roots sit at 0.65, and Ci = 4 pF (g = 0.25) gives 0.69 a cycle: about 22 cycles to
   0.1 mV from power-up in place of 35, which would let every bench read about 16 cycles earlier. That
   is a change of the drawn core (Ci's plate and the capacitor rows), left for the CI-time work.
+- **The cascode-bias fault was not caught: the model bench stopped at slow** (CIs of 9d27927 and 402211c).
+  With the VCN diode at a tenth of its width the held-P2 gain deck found no operating point at the level
+  +0.75 FS at slow (gmin stepping, source stepping and ngspice's transient operating point all failed,
+  'trouble with node xbias.vn'), and signoff counts a crash as no catch; tt and fast read thd -40.4 and
+  -39.3 dBc. Tried by hand on that deck (2026-12-24): gminsteps = 100, srcsteps = 100, itl1 = 1000, noopiter,
+  optran with a supply ramp: each failed; levels 0.70, 0.73 and 0.77 failed as well; rshunt = 1e12 converged
+  but moved the loop gain at +0.5 FS from 564 to 20, so it is no measurement. Started from level 6's node
+  voltages (.nodeset), level 7 converged in one run: lvl 0.282 V, T 878. Fix (model.py): a level that prints
+  no values is solved again in a run of its own from the nearest converged level's operating point; each
+  level starts with no vectors from the one before (destroy all), so a failed level cannot print stale
+  values. The patched copy (make extract, signoff sim model at slow, tt, fast) then read thd -64.3 / -40.4 /
+  -39.3 dBc with no crash.
