@@ -201,3 +201,7 @@ The core drawn by ``layout/core.py``, extracted by Magic (capacitance only) with
   selftest_gain 0.68 / 0.75 / 0.83 %, nonlinearity 0.0040-0.0063 % FS, cm_err_uv -920 / -1321 / -1706,
   thd -93.0 / -91.0 / -82.2 dBc and model_agreement +0.25 / +0.09 / -0.01 % at slow / tt / fast; sign-off
   runs 5051 s.
+- **CI of 306726a** (clean clone, 2026-12-24; the model bench retries a failed held-P2 level from its
+  neighbour's operating point): the same table as 402211c; SIGNOFF PASS for core and peacap, the three
+  planted faults caught (cascode-bias fault thd -64.3 / -40.4 / -39.3 dBc at slow / tt / fast; Ct- fault
+  selftest_gain -99.9 %); sign-off runs 4506 s.

@@ -335,4 +335,4 @@ from schematic simulations with `signoff sim` in working folders outside the rep
   no values is solved again in a run of its own from the nearest converged level's operating point; each
   level starts with no vectors from the one before (destroy all), so a failed level cannot print stale
   values. The patched copy (make extract, signoff sim model at slow, tt, fast) then read thd -64.3 / -40.4 /
-  -39.3 dBc with no crash.
+  -39.3 dBc with no crash, and the CI of 306726a caught it (SIGNOFF PASS).
