@@ -324,6 +324,12 @@ from schematic simulations with `signoff sim` in working folders outside the rep
   (Ci = 5.7 pF) both roots sit at 0.65, and Ci = 4 pF (g = 0.25) gives 0.69 a cycle: about 22 cycles to
   0.1 mV from power-up in place of 35, which would let every bench read about 16 cycles earlier. That
   is a change of the drawn core (Ci's plate and the capacitor rows), left for the CI-time work.
+  Tried on a copy, not adopted (2026-12-24, make powerup's deck through `signoff sim benches/sweeps.toml
+  powerup`): Ci at 4 pF (51.6 um plate) in cells/cmfb.spice and in the extracted netlist's plate only, the
+  wiring as drawn for 2 pF. The CM error then fell -319, -45.7, +4.4, -0.9 mV at cycles 1, 6, 10, 16 (tt);
+  it stayed within 0.1 mV of its final value from cycle 21 / 18 / 21 and the S/H within 0.1 % from cycle
+  19 / 18 / 19 at tt / slow / fast (35 and 24 at tt with 2 pF). The final CM error moved by 0.01-0.03 mV.
+  Adopting it means drawing the plate, reflowing the capacitor rows and moving every bench's read earlier.
 - **The cascode-bias fault was not caught: the model bench stopped at slow** (CIs of 9d27927 and 402211c).
   With the VCN diode at a tenth of its width the held-P2 gain deck found no operating point at the level
   +0.75 FS at slow (gmin stepping, source stepping and ngspice's transient operating point all failed,
