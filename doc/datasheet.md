@@ -181,7 +181,7 @@ Rows not met in the sign-off run of commit 306726a, 2026-12-24 08:16 UTC, and th
 - **review_r4**: R4: 5 mV in series with the CM reference (servo OTA gate XMA, tests/variants/cm_ref_5mv.patch) moves the mismatch-off offset by -1.106 fF (0.265 to -0.841 fF, offset bench, tt, schematic, 2026-12-23) against < 0.05 fF: AON = 2(VR + e) - AOP, so e reads as 2e differential (0.22 fF per mV); e_mv is -1.87 to +1.23 mV over the 20 mismatch samples
 - **review_r5**: R5: (AOP+AON)/2 - VR at P2A (channel bench cm_err_uv, worst of +dC and -dC) is -0.92 / -1.32 / -1.71 mV at slow / tt / fast on the extracted core with Cx 500 fF (CI of 402211c, 2026-12-24; -0.91 / -1.30 / -1.69 in the CI of 9d27927), from +3.79 / +4.54 / +5.80 mV with Cx 166 fF (CI of 5700da7), against < 50 uV; at zero input the offset bench reads e_mv -0.58 (tt, mismatch off); the part of the error that moves with the signal also moves the self-test gain (0.68-0.83 % against 0.05-0.08 % with Cx 166 fF) and is not analysed
 - **review_r8**: R8: with the CM servo node VB preset to VDD by .ic (tests/variants/vb_start_vdd.patch; it reaches the first clock at 1.93 V against 1.04 V) the mismatch-off offset at the cycle-46 read is 0.221 fF against 0.265 fF from 0 V (-0.044 fF, bound 0.02 fF; within 0.02 fF about three cycles later), while linearity agrees (0.0231 against 0.0164 % FS, bound 0.02 % FS) (tt, schematic, 2026-12-23); settle_uv's 100 uV does not bound a 0.02 fF residual
-- **ci_time**: the sign-off runs took 75 min (4506 s) on 8 cores in the CI of 306726a (2026-12-24, 07:00-08:16 UTC, alone on the machine; spec group 3282 s, faults 1211 s; 84 min in the CI of 402211c), against the aim of 30: every whole-channel transient runs 46 cycles from power-up (about 10 s of CPU a cycle at steps of up to 10 ns), because the CM loop rings for about 35 cycles (servo gain 0.5 against the Castello's 0.3 memory: doc/design-notes.md); the three linearity runs (about 40 min each), the 20 offset samples (about 8 min each) and the Ct- fault's three self-test runs (two at a time, about 14 min each) set it; on a 2-core machine it would not finish within CI's 120 minutes
+- **ci_time**: the sign-off runs took 75 min (4506 s) on 8 cores in the CI of 306726a (2026-12-24, 07:00-08:16 UTC, alone on the machine; spec group 3282 s, faults 1211 s; 84 min in the CI of 402211c), against the aim of 30: every whole-channel transient runs 46 cycles from power-up (about 10 s of CPU a cycle at steps of up to 10 ns), because the CM loop rings for about 35 cycles (servo gain 0.5 against the Castello's 0.3 memory; with Ci at 4 pF, tried on a copy, the CM settles by cycle 18-21 at the three corners: doc/design-notes.md); the three linearity runs (about 40 min each), the 20 offset samples (about 8 min each) and the Ct- fault's three self-test runs (two at a time, about 14 min each) set it; on a 2-core machine it would not finish within CI's 120 minutes
 <!-- end of open items -->
 
 ## Making this datasheet
