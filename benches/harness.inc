@@ -7,10 +7,10 @@
 
 * Use 1 Tohm from every node to ground: long runs stopped with 'timestep too small' at clock edges without it.
 * Decks run 'tran 2n STOP 0 10n uic', steps of at most 10 ns (supplytone.sp keeps 2 ns: its pins carry
-* clock-rate ripple of several mV, whose average a window 10 ns late would misread). Before the phase generator's 0.2 us RC node
-* passed two inverters ahead of its Schmitt trigger, runs stopped there about once in 20 cycles at 5 ns
-* steps and a 2 ns limit was kept; with the inverters 10 ns steps run clean and read the same figures within
-* 0.003 fF (doc/design-notes.md)
+* clock-rate ripple of several mV, whose average a window 10 ns late would misread). Before the phase
+* generator's 0.2 us RC node passed two inverters ahead of its Schmitt trigger, runs stopped there about
+* once in 20 cycles at 5 ns steps and a 2 ns limit was kept; with the inverters 10 ns steps ran clean in
+* the CIs of 402211c and 306726a, and the offset deck read within 0.001 fF of 2 ns (doc/design-notes.md)
 .options rshunt=1e12
 .include ../cells/peacap.spice
 
