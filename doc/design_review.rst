@@ -208,6 +208,12 @@ given with each figure. Where a finding is still open, its row in ``signoff/pend
      - open (pending ci_time): the sign-off runs took 41.6 min in the clean-clone CI of 873233e (SIGNOFF
        PASS for both; spec group 1781 s, faults 700 s); the spec group alone fills the 30 minutes
        (14456 run-seconds; doc/design-notes.md, CPU budget)
+   * - Doc 1
+     - the results tables gave the sign-off corners' worst noise, 10.49 aF, and the stretch as met
+     - minor
+     - a sentence beside each gives 13.205 aF at slow_hot, missing the 12 aF stretch
+     - noise crossing runs (doc/crossings.md)
+     - fixed: README.md, doc/datasheet.md
    * - Case 1
      - the plan's CM loop had no integral action
      - serious

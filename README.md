@@ -86,6 +86,11 @@ opamp_swing_gain) and the three planted faults of peacap caught (cascode_bias_hi
 selftest_gain -99.82 % at slow against +-3). "met on the schematic" is signoff's wording for a
 configuration of kind models; the core in those runs is the extracted one.
 
+The noise estimate (from .noise plus sampled kT/C, extracted core) is highest at slow transistors, 3.0 V
+and 105 C: 13.205 aF (dynamic range 74.58 dB; doc/crossings.md, the noise bench's crossing runs of
+2026-12-24 on commit 3478365), which misses the 12 aF stretch. The table gives the worst of the three
+sign-off corners.
+
 ## Model
 `make model` runs the model bench at typical (`signoff sim signoff/peacap.toml model --corner tt`) and
 prints thd_dbc and fs_err_pct with the model's parameters. The bench runs its block simulations (the
